@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = lo_div2 lo_phase lo_driver sw_bias mixer bb_cap tia
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+CONFIG = signoff/temrix.toml
+
+.PHONY: typ test netlist tools clean
+
+typ: tools netlist
+	signoff sim $(CONFIG) rx --corner tt_1v20_27
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the result is checked
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >$@.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; rm -f $@; exit 1; }
+
+tools:
+	@for tool in signoff ngspice xschem; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models || { echo "missing kit: ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+
+test: tools netlist
+	signoff run $(CONFIG)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

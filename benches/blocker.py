@@ -1,0 +1,40 @@
+import sys
+
+from benches import receiver, simulate, trim
+from measure import rf
+
+F_LO = 868e6
+TONE_DBM = -60.0
+BLOCKER_DBM = -15.0
+SEGMENT = receiver.SETTLE + receiver.WINDOW
+
+
+def main():
+    code, _, _, _ = trim.chosen_code()
+    tone = F_LO + receiver.F_TONE
+    above, below = tone + 50e6, tone - 50e6
+
+    # tone alone, then the blocker above it, then below it, in one transient
+    tones_at = [(tone, TONE_DBM, 0.0, None), (above, BLOCKER_DBM, SEGMENT, 2 * SEGMENT), (below, BLOCKER_DBM, 2 * SEGMENT, None)]
+    t, wave = receiver.simulate_receiver(F_LO, code, tones_at, 3 * SEGMENT, "blocker")
+    emf = receiver.emf_amplitude(TONE_DBM)
+
+    gains = {}
+    for name, start, blocker in (("alone", 0.0, None), ("above", SEGMENT, above), ("below", 2 * SEGMENT, below)):
+        extra_rf = [blocker] if blocker else []
+        extra_bb = [abs(blocker - F_LO)] if blocker else []
+        result = receiver.measure_window(t, wave, F_LO, start + receiver.SETTLE, [receiver.F_TONE], emf, extra_rf, extra_bb)
+        gains[name] = result["gain_db"]
+
+    drops = {name: gains["alone"] - gains[name] for name in ("above", "below")}
+    worst, _ = rf.worst_drop_db(drops)
+    simulate.report({"code": code, "gain_alone_db": gains["alone"], "drop_above_db": drops["above"],
+                     "drop_below_db": drops["below"], "drop_db": worst})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.SimulationFailed, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

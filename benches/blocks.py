@@ -1,0 +1,140 @@
+import re
+
+import numpy as np
+
+from benches import simulate
+from measure import waves
+
+F_BLOCK = 5e6
+C_LOAD = 0.5e-12
+CODES = range(8)
+
+
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3))
+
+
+def alter_trim(code):
+    vdd = simulate.corner()["vdd"]
+    return "\n".join(f"alter vtrim{bit} dc = {((code >> bit) & 1) * vdd}" for bit in range(3))
+
+
+def printed(log, names):
+    """Every printed value of each name, as rows in the order printed."""
+    columns = [[float(value) for value in re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)] for name in names]
+    if not columns[0] or len({len(column) for column in columns}) != 1:
+        raise simulate.SimulationFailed(f"missing or uneven results for {', '.join(names)}")
+    return list(zip(*columns))
+
+
+def tia():
+    """Small-signal figures of one tia at 5 MHz for every code, its loop opened for ac only."""
+    omega = 2 * np.pi * F_BLOCK
+    lines = [
+        simulate.deck_head("* tia block run"),
+        "vdd vdda 0 {vdd}", "ven en 0 {vdd}", trim_sources(0),
+        "xdut vdda 0 en trim0 trim1 trim2 inp inn outp outn fbp fbn tia",
+        "lfp fbp outp 1e3", "lfn fbn outn 1e3",
+        "cip inp sip 1", "cin inn sin 1", "cop outp sop 1", "con outn son 1", "cfp fbp sfp 1", "cfn fbn sfn 1",
+        "vip sip 0 dc 0 ac 0.5", "vin sin 0 dc 0 ac -0.5", "vop sop 0 dc 0 ac 0", "von son 0 dc 0 ac 0",
+        "vfp sfp 0 dc 0 ac 0", "vfn sfn 0 dc 0 ac 0",
+        ".control", "op", "print v(inp) v(outp) i(vdd)",
+    ]
+    for code in CODES:
+        lines += [alter_trim(code), f"ac lin 1 {F_BLOCK} {F_BLOCK}",
+                  "print real(i(von)) imag(i(von)) real(i(vfn)) imag(i(vfn)) real(i(vip)) imag(i(vip))"]
+    lines += ["alter vip ac = 0", "alter vin ac = 0", "alter vop ac = 0.5", "alter von ac = -0.5",
+              f"ac lin 1 {F_BLOCK} {F_BLOCK}", "print real(i(vop)) imag(i(vop))", ".endc"]
+    log = simulate.run("\n".join(lines), "block_tia")
+
+    (v_in, v_out, supply), = printed(log, ["v(inp)", "v(outp)", "i(vdd)"])
+    runs = printed(log, ["real(i(von))", "imag(i(von))", "real(i(vfn))", "imag(i(vfn))", "real(i(vip))", "imag(i(vip))"])
+    output = printed(log, ["real(i(vop))", "imag(i(vop))"])
+    if len(runs) != len(CODES) or len(output) != 1:
+        raise simulate.SimulationFailed("the tia block run printed the wrong number of results")
+
+    # a source's current flows in at its + node, so a driving source delivers its negative and the
+    # grounded feedback terminal's source carries the feedback current itself
+    r_f, c_f, gm, c_input = [], [], [], []
+    for von_re, von_im, vfn_re, vfn_im, vip_re, vip_im in runs:
+        feedback = complex(vfn_re, vfn_im) / 0.5
+        r_f.append(1 / feedback.real)
+        c_f.append(feedback.imag / omega)
+        gm.append(abs(complex(von_re, von_im)) / 0.5)
+        c_input.append((-complex(vip_re, vip_im) / 0.5 - feedback).imag / omega)
+    admittance = -complex(*output[0]) / 0.5
+    c_in = min(c_input)
+    return {
+        "v_in": v_in, "v_out": v_out, "current": -supply,
+        "gm": float(np.mean(gm)), "g_o": admittance.real, "c_o": admittance.imag / omega + C_LOAD,
+        "c_in": c_in, "c_dac": [c - c_in for c in c_input], "r_f": r_f, "c_f": float(np.mean(c_f)),
+    }
+
+
+def bb_cap():
+    omega = 2 * np.pi * F_BLOCK
+    deck = "\n".join([
+        simulate.deck_head("* bb_cap block run"),
+        "xdut ip in qp qn 0 bb_cap",
+        "vip ip 0 dc 0 ac 0.5", "vin in 0 dc 0 ac -0.5", "vqp qp 0 0", "vqn qn 0 0",
+        ".control", f"ac lin 1 {F_BLOCK} {F_BLOCK}", "print imag(i(vip))",
+        "alter vin ac = 0.5", f"ac lin 1 {F_BLOCK} {F_BLOCK}", "print imag(i(vip))", ".endc",
+    ])
+    (differential,), (common,) = printed(simulate.run(deck, "block_bb_cap"), ["imag(i(vip))"])
+    # per node: dm sees 2 c_dm + c_cm, cm sees c_cm alone
+    per_node_dm, per_node_cm = -differential / 0.5 / omega, -common / 0.5 / omega
+    return {"c_bb_dm": (per_node_dm - per_node_cm) / 2, "c_bb_cm": per_node_cm}
+
+
+def mixer(v_on, v_off, v_bb):
+    """Switch resistance at the gate's on level, its threshold, and each rf node's capacitance with every switch off."""
+    omega = 2 * np.pi * F_BLOCK
+    step = 0.25
+    deck = "\n".join([
+        simulate.deck_head("* mixer block run"),
+        "xdut rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
+        f"vg0 g0 0 {v_on}", f"vg1 g1 0 {v_off}", f"vg2 g2 0 {v_off}", f"vg3 g3 0 {v_off}",
+        f"vip ip 0 {v_bb}", f"vin in 0 {v_bb}", f"vqp qp 0 {v_bb}", f"vqn qn 0 {v_bb}",
+        f"vrp rfp 0 dc {v_bb + 0.01} ac 0", f"vrn rfn 0 dc {v_bb} ac 0",
+        ".control", "op", "print i(vrp)",
+        f"alter vg0 dc = {v_on - step}", "op", "print i(vrp)",
+        f"alter vg0 dc = {v_off}", "alter vrp ac = 1", f"ac lin 1 {F_BLOCK} {F_BLOCK}", "print imag(i(vrp))", ".endc",
+    ])
+    log = simulate.run(deck, "block_mixer")
+    (on_current,), (lower_current,) = printed(log, ["i(vrp)"])
+    (susceptance,), = printed(log, ["imag(i(vrp))"])
+    # the triode conductance is close to linear in gate voltage, so two points give the threshold
+    g_on, g_lower = -on_current / 0.01, -lower_current / 0.01
+    return {"r_sw": 1 / g_on, "v_t": v_on - step * g_on / (g_on - g_lower), "c_rf": -susceptance / omega}
+
+
+def lo_path(f_lo, periods=24):
+    """Gate levels and conduction window of the four switch gates, the mixer as their load."""
+    t_lo = 1 / f_lo
+    t_clock = t_lo / 2
+    stop = periods * t_lo
+    deck = "\n".join([
+        simulate.deck_head("* lo path block run"),
+        "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", "ven en 0 {vdd}",
+        f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {t_clock / 2 - 50e-12} {t_clock})", "rclk clk lo2x 50",
+        "xdiv vddlo 0 en lo2x li lib lq lqb lo_div2",
+        "xphase vddlo 0 en li lib lq lqb p0 p1 p2 p3 lo_phase",
+        *[f"xdrv{k} vddlo 0 en p{k} d{k} lo_driver" for k in range(4)],
+        "xbias vdda 0 en d0 d1 d2 d3 g0 g1 g2 g3 sw_bias",
+        "xmix rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
+        "vbb ip 0 0.5", "rbbn in ip 1", "rbqp qp ip 1", "rbqn qn ip 1", "rrfp rfp ip 1", "rrfn rfn ip 1",
+        ".control", "save v(g0) v(g1) v(g2) v(g3)", f"tran 2p {stop} 0 10p",
+        "set wr_singlescale", "set wr_vecnames", "wrdata lo_gates.txt v(g0) v(g1) v(g2) v(g3)", ".endc",
+    ])
+    simulate.run(deck, "block_lo")
+    t, gates = waves.read_wrdata(simulate.corner()["dir"] / "lo_gates.txt", ["v(g0)", "v(g1)", "v(g2)", "v(g3)"])
+    grid = np.linspace(stop - 8 * t_lo, stop, 8 * 400)
+    gates = [np.interp(grid, t, gate) for gate in gates.values()]
+    return {"v_on": float(np.mean([gate.max() for gate in gates])), "v_off": float(np.mean([gate.min() for gate in gates])),
+            "gates": gates}
+
+
+def conduction_window(gates, v_on, v_t):
+    """Each switch's conductance-weighted share of the period, taking conductance linear in overdrive."""
+    shares = [np.mean(np.clip(gate - v_t, 0, None)) / (v_on - v_t) for gate in gates]
+    return float(np.mean(shares)), shares

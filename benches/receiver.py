@@ -1,0 +1,93 @@
+import numpy as np
+
+from benches import simulate
+from measure import rf, tones, waves
+
+SETTLE = 150e-9
+WINDOW = 200e-9
+F_TONE = 5e6
+PILOTS = (10e6, 15e6, 20e6, 25e6, 30e6)
+Z0 = 50.0
+
+
+def emf_amplitude(dbm):
+    """Peak EMF of a 50 ohm source with this available power."""
+    return 2 * np.sqrt(2 * Z0 * 1e-3 * 10 ** (dbm / 10))
+
+
+def port_source(tones_at):
+    """The port's EMF as series sine sources from node emf to ground, one per (frequency, dBm, on, off)."""
+    lines, node = [], "emf"
+    for k, (frequency, dbm, on, off) in enumerate(tones_at):
+        amplitude = emf_amplitude(dbm)
+        following = "0" if k == len(tones_at) - 1 else f"emf{k + 1}"
+        if off is None:
+            lines.append(f"vtone{k} {node} {following} sin(0 {amplitude} {frequency} {on} 0 0)")
+        else:
+            # from the off time a second source of opposite sign and equal phase cancels the first
+            phase = 360 * ((frequency * (off - on)) % 1)
+            lines.append(f"vtone{k} {node} emf{k}off sin(0 {amplitude} {frequency} {on} 0 0)")
+            lines.append(f"vstop{k} emf{k}off {following} sin(0 {-amplitude} {frequency} {off} 0 {phase})")
+        node = following
+    return lines
+
+
+def deck(f_lo, code, tones_at, stop, name):
+    vdd = simulate.corner()["vdd"]
+    t_clock = 1 / (2 * f_lo)
+    lines = [
+        simulate.deck_head(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}"),
+        f'.include "{simulate.ROOT / "spice/temrix_rx.spice"}"',
+        f'.include "{simulate.ROOT / "benches/board.spice"}"',
+        "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", "ven en 0 {vdd}",
+        *[f"vtrim{bit} trim{bit} 0 {((code >> bit) & 1) * vdd}" for bit in range(3)],
+        f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {t_clock / 2 - 50e-12} {t_clock})",
+        "rclk clk lo2x 50",
+        *port_source(tones_at),
+        f"rsource emf sense {Z0}",
+        "vport sense port 0",
+        "xboard port rfp rfn board",
+        "xdut rfp rfn lo2x en trim0 trim1 trim2 bbip bbin bbqp bbqn vdda vddlo 0 temrix_rx",
+        *[f"xload{k} {node} 0 cap_cmim w=18.2u l=18.2u m=1" for k, node in enumerate(("bbip", "bbin", "bbqp", "bbqn"))],
+        ".control",
+        "save v(port) i(vport) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdda) i(vddlo)",
+        f"tran 5p {stop} 0 20p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(port) i(vport) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdda) i(vddlo)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+NAMES = ["v(port)", "i(vport)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)", "i(vdda)", "i(vddlo)"]
+
+
+def simulate_receiver(f_lo, code, tones_at, stop, name):
+    simulate.run(deck(f_lo, code, tones_at, stop, name), name)
+    return waves.read_wrdata(simulate.corner()["dir"] / f"{name}.txt", NAMES)
+
+
+def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=()):
+    """Gain, S11, image rejection, response and power over one window after start.
+
+    Each offset is a tone at f_lo + offset; extra_rf and extra_bb are other known tones, such as a blocker,
+    that the fits must take out.
+    """
+    window = (start, start + WINDOW)
+    rf_freqs = [f_lo + offset for offset in offsets] + list(extra_rf)
+    bb_freqs = list(offsets) + list(extra_bb)
+    port = tones.fit(t, wave["v(port)"], rf_freqs, window)
+    current = tones.fit(t, wave["i(vport)"], rf_freqs, window)
+    i_out = tones.fit(t, wave["v(bbip)"] - wave["v(bbin)"], bb_freqs, window)
+    q_out = tones.fit(t, wave["v(bbqp)"] - wave["v(bbqn)"], bb_freqs, window)
+    tone_rf = f_lo + F_TONE
+    inside = (t >= window[0]) & (t <= window[1])
+    supply = -(np.trapezoid(wave["i(vdda)"][inside] + wave["i(vddlo)"][inside], t[inside]) / WINDOW)
+    return {
+        "gain_db": rf.gain_db(i_out[F_TONE], port[tone_rf]),
+        "s11_db": rf.s11_db(port[tone_rf], current[tone_rf]),
+        "irr_db": rf.image_rejection_db(i_out[F_TONE], q_out[F_TONE]),
+        "response": {offset: abs(i_out[offset]) / emf for offset in offsets},
+        "power_mw": supply * simulate.corner()["vdd"] * 1e3,
+    }
