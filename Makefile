@@ -6,8 +6,10 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = lo_div2 lo_phase lo_driver sw_bias mixer bb_cap tia
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG = signoff/temrix.toml
+SHELL = /bin/bash
+.SHELLFLAGS = -eo pipefail -c
 
-.PHONY: typ test netlist tools clean
+.PHONY: typ test netlist tools corners wake clean
 
 typ: tools netlist
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -24,9 +26,21 @@ tools:
 	@for tool in signoff ngspice xschem; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models || { echo "missing kit: ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
 
+# pytest runs even when the sign-off fails, and either failure fails the target
 test: tools netlist
-	signoff run $(CONFIG)
-	$(PYTHON) -m pytest -q tests
+	status=0; signoff run $(CONFIG) || status=$$?; $(PYTHON) -m pytest -q tests || status=1; exit $$status
+
+# records of what CI leaves out, committed with the command that wrote them
+corners: tools netlist
+	@mkdir -p records
+	{ echo "# written by make corners"; \
+	  signoff sim $(CONFIG) corners; \
+	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 3; } 2>&1 | tee records/corners.txt
+
+wake: tools netlist
+	@mkdir -p records
+	{ echo "# written by make wake"; \
+	  signoff sim $(CONFIG) wake --at force=0,1; } 2>&1 | tee records/wake.txt
 
 clean:
 	rm -rf build

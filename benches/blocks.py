@@ -134,7 +134,7 @@ def lo_path(f_lo, periods=24):
             "gates": gates}
 
 
-def conduction_window(gates, v_on, v_t):
-    """Each switch's conductance-weighted share of the period, taking conductance linear in overdrive."""
-    shares = [np.mean(np.clip(gate - v_t, 0, None)) / (v_on - v_t) for gate in gates]
+def conduction_window(gates, v_t):
+    """Each switch's share of the period with its gate above the switch threshold."""
+    shares = [float(np.mean(gate > v_t)) for gate in gates]
     return float(np.mean(shares)), shares

@@ -9,7 +9,7 @@ def parameters(f_lo):
     lo = blocks.lo_path(f_lo)
     tia = blocks.tia()
     mixer = blocks.mixer(lo["v_on"], lo["v_off"], tia["v_in"])
-    lo["window"], lo["windows"] = blocks.conduction_window(lo.pop("gates"), lo["v_on"], mixer["v_t"])
+    lo["window"], lo["windows"] = blocks.conduction_window(lo.pop("gates"), mixer["v_t"])
     capacitors = blocks.bb_cap()
     params = receiver.Params(
         f_lo=f_lo, r_sw=mixer["r_sw"], c_rf=mixer["c_rf"], window=lo["window"],

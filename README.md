@@ -1,0 +1,111 @@
+# Temrix
+
+Temrix is a four-phase passive-mixer-first receiver front end for the 868 MHz and 915 MHz bands, a hard
+macro for the sub-GHz radio of a wireless sensor node in IHP SG13G2. There is no LNA. The RF port drives
+a differential passive mixer whose input impedance is set by the baseband transimpedance amplifiers, so
+their feedback resistors set both the input match and the conversion gain. A 3-bit feedback-resistor
+DAC, chosen once at test, holds the conversion gain at 26 dB within 2 dB, and an enable pin powers the
+macro down between listening windows.
+
+```
+            board network                        macro temrix_rx
+ 50 ohm  +---------------+  rfp/rfn  +---------+  ip,in   +------+  bbip,bbin
+ port ---| LC lattice    |-----------| mixer   |--+-------| tia  |----------->
+         | balun, series |           | 4 pairs |  bb_cap  +------+
+         | L, DC blocks  |           | sg13_lv |  qp,qn   +------+  bbqp,bbqn
+         +---------------+           |         |--+-------| tia  |----------->
+                                     +----+----+          +------+
+                                          | g0..g3, ac-coupled, biased to vgb
+ lo2x --[50 ohm]-- lo_div2 -- lo_phase -- lo_driver x4 -- sw_bias
+ en, trim[2:0] --- a header in every block
+```
+
+The circuits are xschem leaf schematics (`xschem/`) under the hand-written top level
+`spice/temrix_rx.spice`. Every device is the kit's. The board network in `benches/board.spice` is a test
+fixture outside the macro.
+
+## Results
+
+All figures below come from the schematic (no layout is drawn yet), simulated with ngspice 45 by
+`signoff sim signoff/temrix.toml BENCH --corner CORNER` on this revision, except where the model is
+named. The trim code is the model's choice from block runs at the same corner.
+
+| figure | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
+|---|---|---|---|---|
+| conversion gain after trim, LO 868 MHz (dB) | 24 to 28 | 25.4 (code 3) | 25.8 (code 6) | 25.6 (code 1) |
+| conversion gain at code 4, untrimmed (dB) | 24 to 28 at tt | 26.0 | | |
+| model gain at the chosen code, error (dB) | 0.8 | 25.9, 0.45 | 26.0, 0.13 | 25.9, 0.33 |
+| S11 at the tone, LO 868 MHz (dB) | -10 | -27.2 | -20.9 | -22.4 |
+| S11 at the tone, LO 915 MHz (dB) | -10 | -26.0 | | |
+| baseband -3 dB bandwidth (MHz) | above 8 | 13.3 | 10.9 | 14.8 |
+| single-pole fit (MHz) | below 20 | 14.3 | 11.1 | 16.5 |
+| image rejection (dB) | 25 | 43.4 | 62.3 | 46.1 |
+| active power (mW) | 20 at tt | 12.2 | 7.6 | 18.2 |
+| main inverter gm (mS) | | 16.5 | 12.6 | 19.1 |
+| tia phase margin, worst case (deg) | 45 | 95.4 | 96.0 | 98.9 |
+| power-down current (uA) | 5 at ff | | | 0.11 |
+| noise figure estimate (dB) | 9 | 4.4 | | |
+| wake, common mode settled (us) | 1.5 | 0.59 | 0.34 | |
+| wake, differential settled (us) | 1.5 | 0.08 | 0.26 | |
+
+The tt column of the first rows was taken before the conduction window of the model was set to the
+share of the period above the switch threshold. The blocker, wake and noise rows at every corner come
+from the CI run quoted under Verification.
+
+## Getting started
+
+```
+make typ     # the whole receiver at tt_1v20_27, LO 868 MHz, -60 dBm tone 5 MHz above: gain and S11
+make test    # what CI runs: signoff run signoff/temrix.toml, then pytest
+```
+
+`make typ` netlists the schematics and runs the rx testbench at the typical corner. It takes about
+10 minutes on one core. `make corners` and `make wake` write records to `records/`.
+
+The project needs these tools, which the machine image provides:
+
+- signoff, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
+  signed off.
+- ngspice 45, with the kit's OSDI models.
+- xschem, which netlists the leaf cells.
+- Magic, netgen and KLayout, for the drawn core once it exists.
+- The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
+- Python 3.11 with numpy and scipy, and pytest for the tests. `.ci/run` installs them with pip.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| rfp, rfn | in | differential RF from the board network, biased through the switches at the baseband common mode |
+| lo2x | in | CMOS clock at twice the LO frequency, 1736 or 1830 MHz |
+| en | in | high enables the receiver |
+| trim0, trim1, trim2 | in | feedback DAC code, trim2 most significant, 4 is the untrimmed default |
+| bbip, bbin, bbqp, bbqn | out | differential I and Q baseband outputs, each loaded by 0.5 pF |
+| vdda | supply | 1.2 V for the tia blocks and vgb |
+| vddlo | supply | 1.2 V for the LO path |
+| vss | ground | substrate and ground |
+
+## Operation
+
+Each baseband node is switched to rfp in one phase and to rfn in the opposite one, so it sees the source
+for two quarter periods in every LO period. The switch gates are driven through coupling capacitors and
+biased at vgb, about 0.68 of vdda, so that they swing from about 0.58 V to 1.6 V at tt_1v20_27. The tia
+inputs and outputs sit near 0.5 V, at the trip point of the inverters. The main and common-mode
+inverters use 0.5 um channels, because at minimum length they have no headroom at ss_1v14_m40.
+
+The gain follows Rf. Codes 0 to 7 give Rf of 2.33 to 7.26 kohm at tt_1v20_27 (schematic, tia block run
+of the rx testbench). A higher code gives more gain. The model in `model/` picks the code nearest 26 dB
+that keeps S11 at -10 dB or better through the board network.
+
+When en is low, thick-oxide headers turn off every block, the divider is held in reset, lo2x is gated at
+its first stage and vgb is pulled to ground. With the LO held static, every switch gate settles to vgb,
+so no switch pair stays on. A wake with the LO held therefore exercises the amplifiers, the baseband
+capacitors and the bias, but not the recharge of the board's DC blocks through the switches.
+
+## Verification
+
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics, runs
+`signoff run signoff/temrix.toml` whole and then pytest, and prints `signoff/pending` and its wall time.
+Rows not yet met and parts not yet built are listed in `signoff/pending`. The findings of the design
+review and the test that covers each are in `doc/design_review.rst`, and each design failure met so far
+has a note in `doc/`.
