@@ -1,10 +1,8 @@
-import sys
-
 from benches import receiver, simulate, trim
 from measure import rf
 
-F_LO = 868e6
-TONE_DBM = -60.0
+F_LO = trim.F_TRIM
+TONE_DBM = receiver.TONE_DBM
 BLOCKER_DBM = -15.0
 SEGMENT = receiver.SETTLE + receiver.WINDOW
 
@@ -33,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationFailed, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(main)

@@ -1,6 +1,5 @@
 import math
 import re
-import sys
 
 from benches import blocks, simulate, trim
 from model import noise
@@ -63,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationFailed, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(main)

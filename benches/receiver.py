@@ -1,12 +1,14 @@
 import numpy as np
 
 from benches import simulate
-from measure import rf, tones, waves
+from measure import response, rf, tones, waves
 
 SETTLE = 150e-9
 WINDOW = 200e-9
 F_TONE = 5e6
 PILOTS = (10e6, 15e6, 20e6, 25e6, 30e6)
+OFFSETS = (F_TONE, *PILOTS)
+TONE_DBM = -60.0
 Z0 = 50.0
 
 
@@ -91,3 +93,15 @@ def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=())
         "response": {offset: abs(i_out[offset]) / emf for offset in offsets},
         "power_mw": supply * simulate.corner()["vdd"] * 1e3,
     }
+
+
+def receive(f_lo, code, name):
+    """The tone and pilot tones through the whole receiver, measured over one window with its bandwidth and pole."""
+    tones_at = [(f_lo + offset, TONE_DBM, 0.0, None) for offset in OFFSETS]
+    t, wave = simulate_receiver(f_lo, code, tones_at, SETTLE + WINDOW, name)
+    result = measure_window(t, wave, f_lo, SETTLE, OFFSETS, emf_amplitude(TONE_DBM))
+    h = [result["response"][offset] for offset in OFFSETS]
+    h0, pole = response.single_pole_fit(OFFSETS, h)
+    result["bw_mhz"] = response.bandwidth_3db(OFFSETS, h, h0) / 1e6
+    result["pole_mhz"] = pole / 1e6
+    return result

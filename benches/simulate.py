@@ -24,6 +24,7 @@ def corner():
     try:
         return {
             "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -84,3 +85,12 @@ def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+def main(function):
+    """Runs a bench's main function; any failure prints its reason and exits non-zero."""
+    try:
+        function()
+    except (SimulationFailed, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -100,6 +100,8 @@ the row, bench or record that exercises it.
      - serious
      - The wake testbench adds runs with a kit resistor of 450 ohm (4 Ra') across each tia input pair and
        runs with the two outputs of each pair forced to opposite rails, and reports the worst figures.
+       With the cross pair made 3 mS stronger than the diode pair on the schematic at tt_1v20_27, the
+       loaded runs latched at 0.62 V of differential output and the held-LO runs oscillated.
      - rows wake_cm, wake_dm, startup
    * - R2
      - A bandwidth read relative to the 5 MHz tone lets a 3.7 MHz response pass the 8 MHz limit.
@@ -113,3 +115,12 @@ the row, bench or record that exercises it.
      - The blocker testbench applies the blocker 50 MHz above and 50 MHz below the tone in one transient
        and reports the larger drop.
      - row blocker
+   * - D1
+     - The plan's window of 65 to 155 ohm for Rin per side lies above the impedance that its own board
+       network matches. The model gives about 66 - j56 ohm per side at code 4, and codes 0, 6 and 7 fall
+       below 65 ohm while S11 stays better than -15 dB.
+     - minor
+     - The model picks its code among those with S11 of -10 dB or better through the board network, and
+       prints Rin for every code.
+     - rows s11_868, s11_915, gain
+

@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from benches import noise, stability_post, wake_post
+
+VDD = 1.2
+
+
+def wake_run(force, opposite, cm_tau, latch=0.0):
+    """Outputs released from their rails at 100 ns, settling to 0.5 V with time constant cm_tau."""
+    t = np.linspace(0, 3e-6, 30001)
+    after = t > wake_post.RELEASE
+    decay = np.where(after, np.exp(-(t - wake_post.RELEASE) / cm_tau), 1.0)
+    rail_p, rail_n = force * VDD, abs(force - opposite) * VDD
+    p = 0.5 + latch / 2 * (1 - decay) + (rail_p - 0.5) * decay
+    n = 0.5 - latch / 2 * (1 - decay) + (rail_n - 0.5) * decay
+    return t, {"v(bbip)": p, "v(bbin)": n, "v(bbqp)": p, "v(bbqn)": n}, opposite
+
+
+def test_wake_settling_known_answer():
+    figures = wake_post.wake_figures({"same": wake_run(1, False, 100e-9)}, 1, VDD)
+    # 0.7 V decaying into a 20 mV band takes tau ln(35)
+    assert figures["cm_settle_us"] == pytest.approx(0.1 * np.log(35), rel=0.02)
+    assert figures["final_dm_mv"] < 1
+
+
+def test_wake_picks_the_slower_run_in_either_order():
+    slow, fast = wake_run(0, False, 200e-9), wake_run(0, False, 50e-9)
+    first = wake_post.wake_figures({"slow": slow, "fast": fast}, 0, VDD)
+    second = wake_post.wake_figures({"fast": fast, "slow": slow}, 0, VDD)
+    assert first["cm_settle_us"] == second["cm_settle_us"] == pytest.approx(0.2 * np.log(25), rel=0.02)
+
+
+def test_wake_sees_a_latch():
+    figures = wake_post.wake_figures({"latched": wake_run(0, True, 50e-9, latch=0.6)}, 0, VDD)
+    assert figures["final_dm_mv"] == pytest.approx(600, rel=0.01)
+
+
+def test_wake_refuses_an_output_off_its_rail():
+    t, wave, opposite = wake_run(1, False, 100e-9)
+    wave["v(bbin)"] = np.where(t < 2 * wake_post.RELEASE, 1.07, wave["v(bbin)"])
+    with pytest.raises(ValueError, match="not within 50 mV"):
+        wake_post.wake_figures({"same": (t, wave, opposite)}, 1, VDD)
+    with pytest.raises(ValueError, match="not within 50 mV"):
+        wake_post.wake_figures({"swapped": wake_run(1, True, 100e-9)}, 0, VDD)
+
+
+def test_stability_picks_the_smallest_margin_in_either_order():
+    assert stability_post.worst({"a": 95.0, "b": 47.0, "c": 60.0}) == "b"
+    assert stability_post.worst({"c": 60.0, "b": 47.0, "a": 95.0}) == "b"
+    with pytest.raises(ValueError):
+        stability_post.worst({})
+
+
+NOISE_LOG = """\
+onoise_n.xmix.xm0p.nsg13_lv_nmos = 2.0e-09
+onoise_n.xmix.xm0p.nsg13_lv_nmos_idid = 1.5e-09
+onoise_n.xtiai.xr0p.nr1 = 1.6e-09
+onoise_n.xtiai.xr0p.nr1_body thermal noise = 1.59e-09
+onoise_rsource = 3.0e-09
+onoise_spectrum = 5.0e-09
+"""
+
+
+def test_noise_takes_each_device_total():
+    devices = noise.device_noise(NOISE_LOG)
+    assert devices == {"xmix.xm0p": 2.0e-09, "xtiai.xr0p": 1.6e-09, "rsource": 3.0e-09, "spectrum": 5.0e-09}
+    assert noise.FEEDBACK.search("xtiai.xr0p") and not noise.FEEDBACK.search("xtiaq.xr0p")
+
+
+def test_noise_parse_of_an_empty_log_finds_nothing():
+    assert noise.device_noise("no noise here\n") == {}
