@@ -5,6 +5,8 @@ import numpy as np
 
 Z0 = 50.0
 F_Q = 890e6
+# small enough that the wake recharges it through Rf in about 0.3 us, large enough to stay a few ohms at the LO
+C_BLOCK = 33e-12
 NODES = ("port", "p1", "n1", "p2", "n2", "rfp", "rfn")
 
 
@@ -128,11 +130,11 @@ class Board:
         return "\n".join(lines) + "\n"
 
 
-def lattice(reactance, l_series, c_block=100e-12, frequency=F_Q, **quality):
+def lattice(reactance, l_series, c_block=C_BLOCK, frequency=F_Q, **quality):
     """A board whose lattice arms have this reactance at frequency."""
     omega = 2 * math.pi * frequency
     return Board(l_lattice=reactance / omega, c_lattice=1 / (omega * reactance), l_series=l_series, c_block=c_block,
                  **quality)
 
 
-DEFAULT = Board(l_lattice=13.3e-9, c_lattice=2.40e-12, l_series=10.0e-9, c_block=100e-12)
+DEFAULT = Board(l_lattice=13.6e-9, c_lattice=2.35e-12, l_series=12.1e-9, c_block=C_BLOCK)

@@ -66,11 +66,11 @@ class Params:
 
 
 def nominal(f_lo, **changes):
-    """The design point at tt_1v20_27 that the board network is designed for."""
+    """The design point at tt_1v20_27 that the board network is designed for, from the rx testbench's block runs."""
     values = dict(
-        f_lo=f_lo, r_sw=11.0, c_rf=0.35e-12, c_bb_dm=50e-12, c_bb_cm=5e-12, gm=15e-3, g_o=1.1e-3, c_o=0.6e-12,
-        c_in=0.7e-12, r_f=[2390.0, 2620.0, 2920.0, 3300.0, 3900.0, 4640.0, 5700.0, 7410.0], c_dac=[0.0] * CODES,
-        c_f=1e-12,
+        f_lo=f_lo, r_sw=8.3, c_rf=0.30e-12, c_bb_dm=45.1e-12, c_bb_cm=5.0e-12, gm=16.5e-3, g_o=1.57e-3, c_o=0.98e-12,
+        c_in=1.02e-12, r_f=[2332.0, 2583.0, 2893.0, 3289.0, 3810.0, 4527.0, 5577.0, 7260.0],
+        c_dac=[0.27e-12, 0.17e-12, 0.19e-12, 0.09e-12, 0.18e-12, 0.08e-12, 0.10e-12, 0.0], c_f=1e-12,
     )
     values.update(changes)
     return Params(**values)
@@ -222,7 +222,7 @@ def design_board(code=DESIGN_CODE, los=DESIGN_LOS, digits=3):
     # conjugate match as the start
     z_pin = solve(nominal(sum(los) / len(los)), code)["z_pin"]
     omega = 2 * math.pi * boards.F_Q
-    start = [math.sqrt(2 * boards.Z0 * z_pin.real), (-z_pin.imag + 1 / (omega * 100e-12)) / omega * 1e9]
+    start = [math.sqrt(2 * boards.Z0 * z_pin.real), (-z_pin.imag + 1 / (omega * boards.C_BLOCK)) / omega * 1e9]
     best = minimize(lattice_s11, start, method="Nelder-Mead", options={"xatol": 1e-3, "fatol": 1e-4})
     exact = boards.lattice(best.x[0], best.x[1] * 1e-9)
 

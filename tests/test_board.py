@@ -74,7 +74,7 @@ def lossless_lattice(load):
     # a series inductor that cancels the dc block at the centre leaves the lattice alone
     omega = 2 * math.pi * board.F_Q
     reactance = math.sqrt(board.Z0 * load)
-    return board.lattice(reactance, 1 / (omega ** 2 * 100e-12), q_inductor=1e12, q_capacitor=1e12), reactance
+    return board.lattice(reactance, 1 / (omega ** 2 * board.C_BLOCK), q_inductor=1e12, q_capacitor=1e12), reactance
 
 
 def test_lossless_lattice_at_its_centre():
