@@ -33,14 +33,14 @@ test: tools netlist
 # records of what CI leaves out, committed with the command that wrote them
 corners: tools netlist
 	@mkdir -p records
-	{ echo "# written by make corners"; \
+	{ echo "# written by make corners at $$(git rev-parse --short HEAD), schematic"; \
 	  signoff sim $(CONFIG) corners; \
 	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 3; } 2>&1 | tee records/corners.txt
 
 wake: tools netlist
 	@mkdir -p records
-	{ echo "# written by make wake"; \
-	  signoff sim $(CONFIG) wake --at force=0,1; } 2>&1 | tee records/wake.txt
+	{ echo "# written by make wake at $$(git rev-parse --short HEAD), schematic"; \
+	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
 
 clean:
 	rm -rf build

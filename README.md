@@ -22,35 +22,29 @@ macro down between listening windows.
 
 The circuits are xschem leaf schematics (`xschem/`) under the hand-written top level
 `spice/temrix_rx.spice`. Every device is the kit's. The board network in `benches/board.spice` is a test
-fixture outside the macro.
+fixture outside the macro, designed by the model: a lattice of 13.6 nH and 2.35 pF, 12.1 nH in series
+with each output and DC blocks of 33 pF, with inductor Q of 30 and capacitor Q of 100.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), simulated with ngspice 45 by
-`signoff sim signoff/temrix.toml BENCH --corner CORNER` on this revision, except where the model is
-named. The trim code is the model's choice from block runs at the same corner.
+Every figure below comes from the schematic, since no layout is drawn yet, simulated with ngspice 45.
+The first table is the CI run of `signoff run signoff/temrix.toml` at revision CIREV, in which every
+binding row was met and the verdict was SIGNOFF PASS. At each corner the trim code is the model's choice
+from block runs at that corner.
 
 | figure | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
 |---|---|---|---|---|
-| conversion gain after trim, LO 868 MHz (dB) | 24 to 28 | 25.4 (code 3) | 25.8 (code 6) | 25.6 (code 1) |
-| conversion gain at code 4, untrimmed (dB) | 24 to 28 at tt | 26.0 | | |
-| model gain at the chosen code, error (dB) | 0.8 | 25.9, 0.45 | 26.0, 0.13 | 25.9, 0.33 |
-| S11 at the tone, LO 868 MHz (dB) | -10 | -27.2 | -20.9 | -22.4 |
-| S11 at the tone, LO 915 MHz (dB) | -10 | -26.0 | | |
-| baseband -3 dB bandwidth (MHz) | above 8 | 13.3 | 10.9 | 14.8 |
-| single-pole fit (MHz) | below 20 | 14.3 | 11.1 | 16.5 |
-| image rejection (dB) | 25 | 43.4 | 62.3 | 46.1 |
-| active power (mW) | 20 at tt | 12.2 | 7.6 | 18.2 |
-| main inverter gm (mS) | | 16.5 | 12.6 | 19.1 |
-| tia phase margin, worst case (deg) | 45 | 95.4 | 96.0 | 98.9 |
-| power-down current (uA) | 5 at ff | | | 0.11 |
-| noise figure estimate (dB) | 9 | 4.4 | | |
-| wake, common mode settled (us) | 1.5 | 0.59 | 0.34 | |
-| wake, differential settled (us) | 1.5 | 0.08 | 0.26 | |
+CITABLE
 
-The tt column of the first rows was taken before the conduction window of the model was set to the
-share of the period above the switch threshold. The blocker, wake and noise rows at every corner come
-from the CI run quoted under Verification.
+The records of `make corners` and `make wake` at revision f9f665a (the same circuit, in
+`records/`) add what CI leaves out. Untrimmed at code 4 the gain is 25.8, 24.0 and 26.8 dB at
+tt_1v20_27, ss_1v14_m40 and ff_1v26_85, so the part meets the gain row before trim at every corner.
+Codes 0 and 7 span 23.6 to 27.6 dB at tt_1v20_27, and their bandwidth and pole stay within 9.1 to
+14.4 MHz and 9.1 to 15.9 MHz at all three corners. Three mismatch samples of the rx testbench at
+tt_1v20_27 gave 25.4 to 25.9 dB at code 4, image rejection of 34.4 dB or more, and a model error of
+0.63 dB at most. The wake record covers all three corners, both rails and eight mismatch samples each:
+the common mode settled within 0.34 us, the differential output within 0.39 us, and the final
+differential output stayed under 10.6 mV.
 
 ## Getting started
 
@@ -59,8 +53,9 @@ make typ     # the whole receiver at tt_1v20_27, LO 868 MHz, -60 dBm tone 5 MHz 
 make test    # what CI runs: signoff run signoff/temrix.toml, then pytest
 ```
 
-`make typ` netlists the schematics and runs the rx testbench at the typical corner. It takes about
-10 minutes on one core. `make corners` and `make wake` write records to `records/`.
+`make typ` netlists the schematics and runs the rx testbench at the typical corner, which takes about
+10 minutes on one core. `make corners` and `make wake` write their records to `records/` and take
+about 40 and 20 minutes on eight cores.
 
 The project needs these tools, which the machine image provides:
 
