@@ -70,3 +70,15 @@ def test_noise_takes_each_device_total():
 
 def test_noise_parse_of_an_empty_log_finds_nothing():
     assert noise.device_noise("no noise here\n") == {}
+
+
+def test_conduction_window_is_the_share_above_threshold():
+    from benches import blocks
+
+    phase = np.linspace(0, 1, 4000, endpoint=False)
+    gates = [np.where((phase - k / 4) % 1 < 0.25, 1.6, 0.58) for k in range(4)]
+    window, shares = blocks.conduction_window(gates, 1.05)
+    assert window == pytest.approx(0.25, abs=1e-3)
+    # a higher threshold on a sloped edge shortens the window, a lower one lengthens it
+    ramp = [0.58 + 1.02 * np.clip(1 - abs(phase - 0.5) * 4, 0, 1)]
+    assert blocks.conduction_window(ramp, 1.3)[0] < blocks.conduction_window(ramp, 0.9)[0]

@@ -28,13 +28,29 @@ with each output and DC blocks of 33 pF, with inductor Q of 30 and capacitor Q o
 ## Results
 
 Every figure below comes from the schematic, since no layout is drawn yet, simulated with ngspice 45.
-The first table is the CI run of `signoff run signoff/temrix.toml` at revision CIREV, in which every
+The table is the CI run of `signoff run signoff/temrix.toml` at revision caff8f1, in which every
 binding row was met and the verdict was SIGNOFF PASS. At each corner the trim code is the model's choice
 from block runs at that corner.
 
 | figure | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
 |---|---|---|---|---|
-CITABLE
+| conversion gain after trim, LO 868 MHz (dB) | 24 to 28 | 25.8 (code 4) | 25.7 (code 6) | 25.5 (code 1) |
+| conversion gain at code 4, untrimmed (dB) | 24 to 28 at tt | 25.8 | | |
+| model gain at the chosen code, and its error (dB) | error 0.8 | 26.1, 0.20 | 25.8, 0.14 | 25.8, 0.33 |
+| S11 at the tone, LO 868 MHz (dB) | -10 | -32.9 | -27.8 | -30.4 |
+| S11 at the tone, LO 915 MHz (dB) | -10 | -32.2 | -28.1 | -27.3 |
+| gain drop, -15 dBm blocker 50 MHz above / below the tone (dB) | 1 | 0.10 / 0.14 | 0.04 / 0.15 | 0.22 / 0.24 |
+| baseband -3 dB bandwidth (MHz) | above 8 | 11.8 | 10.2 | 13.8 |
+| pole of a single-pole fit (MHz) | below 20 | 12.3 | 10.3 | 15.2 |
+| image rejection (dB) | 25 | 42.2 | 62.4 | 45.4 |
+| active power (mW) | 20 at tt | 12.2 | 7.6 | 18.2 |
+| main inverter gm, n plus p (mS) | | 16.5 | 12.6 | 19.1 |
+| tia phase margin, worst of 32 cases (deg) | 45 | 97.5 | 96.0 | 99.0 |
+| power-down current (uA) | 5 at ff | | | 0.11 |
+| noise figure, estimate (dB) | 9 | 4.3 | 4.0 | 4.7 |
+| wake, common mode settled, worst of 16 runs (us) | 1.5 | 0.27 | | |
+| wake, differential settled, worst of 16 runs (us) | 1.5 | 0.22 | | |
+| wake, final differential output (mV) | 200 | 9.9 | | |
 
 The records of `make corners` and `make wake` at revision f9f665a (the same circuit, in
 `records/`) add what CI leaves out. Untrimmed at code 4 the gain is 25.8, 24.0 and 26.8 dB at
@@ -101,6 +117,8 @@ capacitors and the bias, but not the recharge of the board's DC blocks through t
 
 CI runs `.ci/run`, which installs the Python packages, netlists the schematics, runs
 `signoff run signoff/temrix.toml` whole and then pytest, and prints `signoff/pending` and its wall time.
+The run quoted above took 1721 s on eight cores, 1703 s of it in the sign-off's specification check.
+The blocker testbench, 1050 ns of the whole receiver, is the longest single run.
 Rows not yet met and parts not yet built are listed in `signoff/pending`. The findings of the design
 review and the test that covers each are in `doc/design_review.rst`, and each design failure met so far
 has a note in `doc/`.
