@@ -1,0 +1,24 @@
+Design failure notes
+====================
+
+Each failure met during design has a short note of its own, with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Note
+     - Failure
+   * - failure_dac_legs.rst
+     - Rf at code 4 came out 3.03 kohm instead of 3.9 kohm
+   * - failure_gain_high.rst
+     - the receiver gave 27.4 dB at code 4 at tt_1v20_27
+   * - failure_wake_forcing.rst
+     - the wake testbench could not hold an output at vdd
+   * - failure_lo_stimulus.rst
+     - the model's LO block run never toggled the divider
+   * - failure_conduction_window.rst
+     - the model put S11 10 dB worse than the transistors
+   * - failure_rin_window.rst
+     - the plan's Rin window excluded codes that match well
+   * - failure_wake_dc_blocks.rst
+     - the output common mode missed the 0.5 us stretch row
