@@ -14,6 +14,11 @@ def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3))
 
 
+def output_loads():
+    """The next stage's 0.5 pF on each baseband output."""
+    return "\n".join(f"xload{k} {node} 0 cap_cmim w=18.2u l=18.2u m=1" for k, node in enumerate(("bbip", "bbin", "bbqp", "bbqn")))
+
+
 def alter_trim(code):
     vdd = simulate.corner()["vdd"]
     return "\n".join(f"alter vtrim{bit} dc = {((code >> bit) & 1) * vdd}" for bit in range(3))

@@ -41,7 +41,7 @@ def main():
         "xbb ip in qp qn 0 bb_cap",
         "xtiai vdda 0 en trim0 trim1 trim2 ip in bbip bbin bbip bbin tia",
         "xtiaq vdda 0 en trim0 trim1 trim2 qp qn bbqp bbqn bbqp bbqn tia",
-        *[f"xload{k} {node} 0 cap_cmim w=18.2u l=18.2u m=1" for k, node in enumerate(("bbip", "bbin", "bbqp", "bbqn"))],
+        blocks.output_loads(),
         ".control", f"noise v(bbip,bbin) vemf lin 1 {params.f_if} {params.f_if} 1", "setplot noise1", "print all", ".endc",
     ])
     log = simulate.run(deck, "noise")

@@ -1,6 +1,6 @@
 import numpy as np
 
-from benches import simulate
+from benches import blocks, simulate
 from measure import response, rf, tones, waves
 
 SETTLE = 150e-9
@@ -35,14 +35,13 @@ def port_source(tones_at):
 
 
 def deck(f_lo, code, tones_at, stop, name):
-    vdd = simulate.corner()["vdd"]
     t_clock = 1 / (2 * f_lo)
     lines = [
         simulate.deck_head(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}"),
         f'.include "{simulate.ROOT / "spice/temrix_rx.spice"}"',
         f'.include "{simulate.ROOT / "benches/board.spice"}"',
         "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", "ven en 0 {vdd}",
-        *[f"vtrim{bit} trim{bit} 0 {((code >> bit) & 1) * vdd}" for bit in range(3)],
+        blocks.trim_sources(code),
         f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {t_clock / 2 - 50e-12} {t_clock})",
         "rclk clk lo2x 50",
         *port_source(tones_at),
@@ -50,7 +49,7 @@ def deck(f_lo, code, tones_at, stop, name):
         "vport sense port 0",
         "xboard port rfp rfn board",
         "xdut rfp rfn lo2x en trim0 trim1 trim2 bbip bbin bbqp bbqn vdda vddlo 0 temrix_rx",
-        *[f"xload{k} {node} 0 cap_cmim w=18.2u l=18.2u m=1" for k, node in enumerate(("bbip", "bbin", "bbqp", "bbqn"))],
+        blocks.output_loads(),
         ".control",
         "save v(port) i(vport) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdda) i(vddlo)",
         f"tran 5p {stop} 0 20p",
