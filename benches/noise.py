@@ -1,12 +1,14 @@
 import math
 import re
 
-from benches import blocks, simulate, trim
+from benches import blocks, netlist, simulate, trim
 from model import noise
 
 T_REFERENCE = 290.0
-SWITCHES = ("xmix.xm0p", "xmix.xm0n")
-FEEDBACK = re.compile(r"xtiai\.x(r\d|s\d)[pn]$")
+TIA_INSTANCE = "xtiai"
+MIXER_INSTANCE = "xmix"
+RESISTOR = "rsil"
+NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
 
 
 def device_noise(log):
@@ -22,8 +24,87 @@ def device_noise(log):
     return {path.removeprefix("n."): value for path, (_, value) in devices.items()}
 
 
+def channel(device):
+    return (device.nets[0], device.nets[2]) if device.model in NMOS else device.nets[:2]
+
+
+def feedback_legs(text, cell="tia", inputs=("inp", "inn")):
+    """The rsil resistors and DAC switches of a tia's feedback for each input, found by model and nets.
+
+    A switch is an NMOS whose channel joins an input to another net that an rsil touches, so the
+    extraction's device names and finger split do not matter.
+    """
+    ports, devices = netlist.subcircuit(text, cell)
+    if missing := [net for net in inputs if net not in ports]:
+        raise ValueError(f"subcircuit {cell} has no port {', '.join(missing)}")
+
+    # a shorted dummy puts no noise on any net
+    resistors = [device for device in devices if device.model == RESISTOR and device.nets[0] != device.nets[1]]
+    resistor_nets = {net for device in resistors for net in device.nets[:2]}
+    switches = []
+    for device in devices:
+        if device.model not in NMOS:
+            continue
+        for near, far in (channel(device), channel(device)[::-1]):
+            if near in inputs and far not in inputs and far in resistor_nets:
+                switches.append(device)
+                break
+
+    # each input's network, joined through resistor and switch channels
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for device in resistors + switches:
+        first, second = channel(device)
+        parent[root(first)] = root(second)
+    sides = {root(net): net for net in inputs}
+    if len(sides) != len(inputs):
+        raise ValueError(f"subcircuit {cell}: the feedback networks of {' and '.join(inputs)} are joined")
+
+    legs = {net: [] for net in inputs}
+    for device in devices:
+        if device in resistors or device in switches:
+            side = sides.get(root(channel(device)[0]))
+            if side is None:
+                raise ValueError(f"subcircuit {cell}: {RESISTOR} {device.name} is in neither feedback network")
+            legs[side].append(device)
+    for net, found in legs.items():
+        if not any(device.model == RESISTOR for device in found):
+            raise ValueError(f"subcircuit {cell}: the feedback of {net} has no {RESISTOR} leg")
+        if not any(device.model in NMOS for device in found):
+            raise ValueError(f"subcircuit {cell}: the feedback of {net} has no switch")
+    return {net: [device.name for device in found] for net, found in legs.items()}
+
+
+def on_switches(text, cell="mixer", gate="g0", outputs=("ip", "in")):
+    """The mixer switches driven from one gate net, for each baseband output."""
+    ports, devices = netlist.subcircuit(text, cell)
+    if missing := [net for net in (gate, *outputs) if net not in ports]:
+        raise ValueError(f"subcircuit {cell} has no port {', '.join(missing)}")
+    found = {net: [device.name for device in devices if device.model in NMOS and device.nets[1] == gate
+                   and net in channel(device)] for net in outputs}
+    if empty := [net for net, names in found.items() if not names]:
+        raise ValueError(f"subcircuit {cell}: no switch on {gate} reaches {', '.join(empty)}")
+    return found
+
+
+def picked(devices, instance, names):
+    """Each named device's output noise, as ngspice names it under the instance."""
+    paths = [f"{instance}.{name}" for name in names]
+    if missing := [path for path in paths if path not in devices]:
+        raise simulate.SimulationFailed(f"the noise run printed nothing for {', '.join(missing)}")
+    return [devices[path] for path in paths]
+
+
 def main():
     corner = simulate.corner()
+    cells = simulate.cells_text()
+    feedback_names = [name for names in feedback_legs(cells).values() for name in names]
+    switch_names = [name for names in on_switches(cells).values() for name in names]
     code, _, params, found = trim.chosen_code()
     lo = found["lo"]
     source = noise.source_impedance(params)
@@ -37,9 +118,9 @@ def main():
         "vdda vdda 0 {vdd}", "ven en 0 {vdd}", blocks.trim_sources(code),
         f"rsource rfp sa {source.real}", f"lsource sa sb {inductance}", "vemf sb rfn dc 0 ac 1",
         f"vg0 g0 0 {lo['v_on']}", *[f"vg{k} g{k} 0 {lo['v_off']}" for k in (1, 2, 3)],
-        "xmix rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
+        f"{MIXER_INSTANCE} rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
         "xbb ip in qp qn 0 bb_cap",
-        "xtiai vdda 0 en trim0 trim1 trim2 ip in bbip bbin bbip bbin tia",
+        f"{TIA_INSTANCE} vdda 0 en trim0 trim1 trim2 ip in bbip bbin bbip bbin tia",
         "xtiaq vdda 0 en trim0 trim1 trim2 qp qn bbqp bbqn bbqp bbqn tia",
         blocks.output_loads(),
         ".control", f"noise v(bbip,bbin) vemf lin 1 {params.f_if} {params.f_if} 1", "setplot noise1", "print all", ".endc",
@@ -48,10 +129,8 @@ def main():
     devices = device_noise(log)
     if "spectrum" not in devices or "rsource" not in devices:
         raise simulate.SimulationFailed("the noise run printed no total or no source contribution")
-    switches = [devices[name] for name in devices if name.startswith(SWITCHES)]
-    feedback = [value for name, value in devices.items() if FEEDBACK.search(name)]
-    if len(switches) != 2 or len(feedback) != 14:
-        raise simulate.SimulationFailed(f"found {len(switches)} switches and {len(feedback)} feedback legs in the noise run")
+    switches = picked(devices, MIXER_INSTANCE, switch_names)
+    feedback = picked(devices, TIA_INSTANCE, feedback_names)
 
     # the figure refers the source to 290 K, while ngspice's resistor sits at the corner's temperature
     port = devices["rsource"] * math.sqrt(T_REFERENCE / (corner["temp"] + 273.15))

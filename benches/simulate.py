@@ -33,10 +33,13 @@ def corner():
         raise SimulationFailed(f"{missing} is not set; run this bench through signoff") from None
 
 
-def cells_text():
-    """The listed cells with their top subcircuit lines restored, since xschem comments them out."""
-    text = environment_file("NETLIST").read_text()
+def restored(text):
+    """Netlist text with the top subcircuit lines restored, since xschem comments them out."""
     return re.sub(r"(?m)^\*\*\.(subckt|ends)\b", r".\1", text)
+
+
+def cells_text():
+    return restored(environment_file("NETLIST").read_text())
 
 
 def deck_head(title):

@@ -1,7 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from benches import noise, stability_post, wake_post
+from benches import noise, simulate, stability_post, wake_post
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 VDD = 1.2
 
@@ -65,11 +71,55 @@ onoise_spectrum = 5.0e-09
 def test_noise_takes_each_device_total():
     devices = noise.device_noise(NOISE_LOG)
     assert devices == {"xmix.xm0p": 2.0e-09, "xtiai.xr0p": 1.6e-09, "rsource": 3.0e-09, "spectrum": 5.0e-09}
-    assert noise.FEEDBACK.search("xtiai.xr0p") and not noise.FEEDBACK.search("xtiaq.xr0p")
+    assert noise.picked(devices, "xtiai", ["xr0p"]) == [1.6e-09]
+    with pytest.raises(simulate.SimulationFailed, match="xtiaq.xr0p"):
+        noise.picked(devices, "xtiaq", ["xr0p"])
 
 
 def test_noise_parse_of_an_empty_log_finds_nothing():
     assert noise.device_noise("no noise here\n") == {}
+
+
+def test_feedback_legs_of_an_extraction():
+    legs = noise.feedback_legs((CASES / "tia_extracted.spice").read_text())
+    assert legs == {
+        "inp": ["x20", "x21", "x31", "x33", "x35", "x36", "x39", "x41", "x42", "x43", "x44", "x49"],
+        "inn": ["x22", "x32", "x34", "x37", "x38", "x40", "x45", "x46", "x47", "x48", "x50"],
+    }
+
+
+def test_feedback_legs_of_the_schematic():
+    text = simulate.restored((ROOT / "build" / "netlist" / "tia.spice").read_text())
+    assert noise.feedback_legs(text) == {
+        "inp": ["xr0p", "xs0p", "xr1p", "xs1p", "xr2p", "xs2p", "xr3p"],
+        "inn": ["xr0n", "xs0n", "xr1n", "xs1n", "xr2n", "xs2n", "xr3n"],
+    }
+
+
+def test_feedback_legs_need_an_rsil_and_a_switch_on_each_side():
+    text = (CASES / "tia_extracted.spice").read_text()
+    with pytest.raises(ValueError, match="inp has no rsil leg"):
+        noise.feedback_legs(text.replace(" rsil", " rppd"))
+    without_switches = re.sub(r"(?m)^(X(3[12]|3[5-8]|4[1-8]) .*) sg13_lv_nmos", r"\1 sg13_lv_pmos", text)
+    with pytest.raises(ValueError, match="inp has no switch"):
+        noise.feedback_legs(without_switches)
+    with pytest.raises(ValueError, match="no subcircuit tia"):
+        noise.feedback_legs(text.replace(".subckt tia ", ".subckt tia_core "))
+
+
+def test_feedback_legs_refuse_joined_or_stray_networks():
+    text = (CASES / "tia_extracted.spice").read_text()
+    with pytest.raises(ValueError, match="joined"):
+        noise.feedback_legs(text.replace("X22 inn fbp", "X22 inn fbn"))
+    with pytest.raises(ValueError, match="x51 is in neither"):
+        noise.feedback_legs(text.replace("X51 vss vss vss rsil", "X51 outp vss vss rsil"))
+
+
+def test_on_switches_of_the_mixer():
+    text = simulate.restored((ROOT / "build" / "netlist" / "mixer.spice").read_text())
+    assert noise.on_switches(text) == {"ip": ["xm0p"], "in": ["xm0n"]}
+    with pytest.raises(ValueError, match="no switch on g0"):
+        noise.on_switches(text.replace("XM0N in g0", "XM0N in g1"))
 
 
 def test_conduction_window_is_the_share_above_threshold():
