@@ -119,6 +119,11 @@ CI runs `.ci/run`, which installs the Python packages, netlists the schematics, 
 `signoff run signoff/temrix.toml` whole and then pytest, and prints `signoff/pending` and its wall time.
 The run quoted above took 1721 s on eight cores, 1703 s of it in the sign-off's specification check.
 The blocker testbench, 1050 ns of the whole receiver, is the longest single run.
+The sign-off's faults check plants two circuit slips from `tests/faults/` in copies of the project
+and reruns the row that each one aims at, at each of that row's corners. In the mixer, the gate of the phase-2 switch M2P
+on g0 joins rfp to both baseband nodes in phase 0, which the noise row must catch. In sw_bias, the
+header's gate on en in place of en_b keeps the gate bias divider on in power-down, which the
+power-down current row must catch.
 Rows not yet met and parts not yet built are listed in `signoff/pending`. The findings of the design
 review and the test that covers each are in `doc/design_review.rst`, and each design failure met so far
 has a note in `doc/`.
