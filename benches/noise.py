@@ -25,6 +25,10 @@ def device_noise(log):
 
 
 def channel(device):
+    """The two nets that a switch or resistor joins: drain and source, or the resistor's ends."""
+    terminals = 4 if device.model in NMOS else 3
+    if len(device.nets) != terminals:
+        raise ValueError(f"{device.model} {device.name} has {len(device.nets)} terminals, not {terminals}")
     return (device.nets[0], device.nets[2]) if device.model in NMOS else device.nets[:2]
 
 
@@ -39,8 +43,8 @@ def feedback_legs(text, cell="tia", inputs=("inp", "inn")):
         raise ValueError(f"subcircuit {cell} has no port {', '.join(missing)}")
 
     # a shorted dummy puts no noise on any net
-    resistors = [device for device in devices if device.model == RESISTOR and device.nets[0] != device.nets[1]]
-    resistor_nets = {net for device in resistors for net in device.nets[:2]}
+    resistors = [device for device in devices if device.model == RESISTOR and len(set(channel(device))) == 2]
+    resistor_nets = {net for device in resistors for net in channel(device)}
     switches = []
     for device in devices:
         if device.model not in NMOS:
@@ -85,8 +89,8 @@ def on_switches(text, cell="mixer", gate="g0", outputs=("ip", "in")):
     ports, devices = netlist.subcircuit(text, cell)
     if missing := [net for net in (gate, *outputs) if net not in ports]:
         raise ValueError(f"subcircuit {cell} has no port {', '.join(missing)}")
-    found = {net: [device.name for device in devices if device.model in NMOS and device.nets[1] == gate
-                   and net in channel(device)] for net in outputs}
+    found = {net: [device.name for device in devices if device.model in NMOS and net in channel(device)
+                   and device.nets[1] == gate] for net in outputs}
     if empty := [net for net, names in found.items() if not names]:
         raise ValueError(f"subcircuit {cell}: no switch on {gate} reaches {', '.join(empty)}")
     return found

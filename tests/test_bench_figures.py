@@ -105,6 +105,8 @@ def test_feedback_legs_need_an_rsil_and_a_switch_on_each_side():
         noise.feedback_legs(without_switches)
     with pytest.raises(ValueError, match="no subcircuit tia"):
         noise.feedback_legs(text.replace(".subckt tia ", ".subckt tia_core "))
+    with pytest.raises(ValueError, match="x33 has 2 terminals"):
+        noise.feedback_legs(text.replace("X33 a_6420_n388# fbn vss rsil", "X33 a_6420_n388# fbn rsil"))
 
 
 def test_feedback_legs_refuse_joined_or_stray_networks():
