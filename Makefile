@@ -6,10 +6,12 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = lo_div2 lo_phase lo_driver sw_bias mixer bb_cap tia
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG = signoff/temrix.toml
+CROSSED = crossed/temrix_crossed.toml
+CROSSINGS = tt_1v20_27,ss_1v14_m40,ff_1v26_85,ss_1v14_85,ff_1v14_85,ff_1v26_m40,ss_1v14_m40_rwcs_cbcs,ff_1v26_85_rbcs_cwcs
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
 
-.PHONY: typ test netlist tools corners wake clean
+.PHONY: typ test netlist tools corners wake crossed clean
 
 typ: tools netlist
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -35,12 +37,18 @@ corners: tools netlist
 	@mkdir -p records
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), schematic"; \
 	  signoff sim $(CONFIG) corners; \
-	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 3; } 2>&1 | tee records/corners.txt
+	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8; } 2>&1 | tee records/corners.txt
 
 wake: tools netlist
 	@mkdir -p records
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), schematic"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
+
+# block runs at the crossings of process, supply, temperature and passives, outside CI
+crossed: tools netlist
+	@mkdir -p records
+	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), schematic"; \
+	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; } 2>&1 | tee records/crossed.txt
 
 clean:
 	rm -rf build

@@ -17,17 +17,23 @@ def main():
     t, wave = receiver.simulate_receiver(F_LO, code, tones_at, 3 * SEGMENT, "blocker")
     emf = receiver.emf_amplitude(TONE_DBM)
 
-    gains = {}
+    gains, responses = {}, {}
     for name, start, blocker in (("alone", 0.0, None), ("above", SEGMENT, above), ("below", 2 * SEGMENT, below)):
         extra_rf = [blocker] if blocker else []
         extra_bb = [abs(blocker - F_LO)] if blocker else []
         result = receiver.measure_window(t, wave, F_LO, start + receiver.SETTLE, [receiver.F_TONE], emf, extra_rf, extra_bb)
         gains[name] = result["gain_db"]
+        responses[name] = result["response"][receiver.F_TONE]
 
+    # a compressed tia raises the mixer's input resistance and lifts the port voltage, which hides part
+    # of the drop from the port-referenced gain, so the drop against the source emf is printed beside it
     drops = {name: gains["alone"] - gains[name] for name in ("above", "below")}
+    emf_drops = {name: rf.gain_db(responses["alone"], responses[name]) for name in ("above", "below")}
     worst, _ = rf.worst_drop_db(drops)
+    worst_emf, _ = rf.worst_drop_db(emf_drops)
     simulate.report({"code": code, "gain_alone_db": gains["alone"], "drop_above_db": drops["above"],
-                     "drop_below_db": drops["below"], "drop_db": worst})
+                     "drop_below_db": drops["below"], "drop_db": worst, "drop_emf_above_db": emf_drops["above"],
+                     "drop_emf_below_db": emf_drops["below"], "drop_emf_db": worst_emf})
 
 
 if __name__ == "__main__":

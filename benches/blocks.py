@@ -113,10 +113,18 @@ def mixer(v_on, v_off, v_bb):
     return {"r_sw": 1 / g_on, "v_t": v_on - step * g_on / (g_on - g_lower), "c_rf": -susceptance / omega}
 
 
-def lo_path(f_lo, periods=24):
+# the gate bias settles through its rppd with a time constant of about 7.5 ns, so the gates are
+# sampled only after 8 of them
+GATE_SETTLE = 60e-9
+SAMPLED_PERIODS = 8
+DRIFT_LIMIT = 3e-3
+
+
+def lo_path(f_lo):
     """Gate levels and conduction window of the four switch gates, the mixer as their load."""
     t_lo = 1 / f_lo
     t_clock = t_lo / 2
+    periods = int(np.ceil(GATE_SETTLE / t_lo)) + SAMPLED_PERIODS
     stop = periods * t_lo
     deck = "\n".join([
         simulate.deck_head("* lo path block run"),
@@ -133,10 +141,30 @@ def lo_path(f_lo, periods=24):
     ])
     simulate.run(deck, "block_lo")
     t, gates = waves.read_wrdata(simulate.corner()["dir"] / "lo_gates.txt", ["v(g0)", "v(g1)", "v(g2)", "v(g3)"])
-    grid = np.linspace(stop - 8 * t_lo, stop, 8 * 400)
-    gates = [np.interp(grid, t, gate) for gate in gates.values()]
-    return {"v_on": float(np.mean([gate.max() for gate in gates])), "v_off": float(np.mean([gate.min() for gate in gates])),
-            "gates": gates}
+    return gate_levels(t, list(gates.values()), t_lo)
+
+
+def gate_levels(t, gates, t_lo):
+    """Per-phase on and off levels over the last sampled periods; a gate still drifting fails."""
+    stop = t[-1]
+    span = SAMPLED_PERIODS * t_lo
+    if stop < 2 * span:
+        raise ValueError(f"the gate record of {stop * 1e9:.1f} ns is shorter than two sampled spans")
+    grid = np.linspace(stop - span, stop, SAMPLED_PERIODS * 400)
+    earlier = np.linspace(stop - 2 * span, stop - span, SAMPLED_PERIODS * 400)
+    sampled = [np.interp(grid, t, gate) for gate in gates]
+    drift = [abs(float(np.mean(gate)) - float(np.mean(np.interp(earlier, t, raw)))) for gate, raw in zip(sampled, gates)]
+    if max(drift) > DRIFT_LIMIT:
+        raise simulate.SimulationFailed(f"the switch gate bias still drifts by {max(drift) * 1e3:.1f} mV per {SAMPLED_PERIODS} periods")
+    v_on = [float(gate.max()) for gate in sampled]
+    v_off = [float(gate.min()) for gate in sampled]
+    return {"v_on": float(np.mean(v_on)), "v_off": float(np.mean(v_off)), "phase_on": v_on, "phase_off": v_off,
+            "drift": max(drift), "gates": sampled}
+
+
+def phase_lines(lo):
+    return [f"lo phase {phase}: gate on {on:.4f} V, off {off:.4f} V, window {window:.4f}"
+            for phase, (on, off, window) in enumerate(zip(lo["phase_on"], lo["phase_off"], lo["windows"]))]
 
 
 def conduction_window(gates, v_t):

@@ -85,12 +85,15 @@ def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=())
     tone_rf = f_lo + F_TONE
     inside = (t >= window[0]) & (t <= window[1])
     supply = -(np.trapezoid(wave["i(vdda)"][inside] + wave["i(vddlo)"][inside], t[inside]) / WINDOW)
+    offsets_dc = [np.trapezoid(wave[plus][inside] - wave[minus][inside], t[inside]) / WINDOW
+                  for plus, minus in (("v(bbip)", "v(bbin)"), ("v(bbqp)", "v(bbqn)"))]
     return {
         "gain_db": rf.gain_db(i_out[F_TONE], port[tone_rf]),
         "s11_db": rf.s11_db(port[tone_rf], current[tone_rf]),
         "irr_db": rf.image_rejection_db(i_out[F_TONE], q_out[F_TONE]),
         "response": {offset: abs(i_out[offset]) / emf for offset in offsets},
         "power_mw": supply * simulate.corner()["vdd"] * 1e3,
+        "offset_mv": max(abs(value) for value in offsets_dc) * 1e3,
     }
 
 

@@ -1,6 +1,6 @@
 import argparse
 
-from benches import receiver, simulate, trim
+from benches import blocks, receiver, simulate, trim
 
 
 def main():
@@ -11,9 +11,14 @@ def main():
     code, table, _, found = trim.chosen_code()
     for row in table:
         print(f"model code {row['code']}: gain {row['gain_db']:.2f} dB, rin {row['rin_ohm']:.1f} ohm, s11 {row['s11_db']:.1f} dB")
+    lo = found["lo"]
+    print("\n".join(blocks.phase_lines(lo)))
 
     result = receiver.receive(f_lo, code, "receiver")
-    figures = {"code": code, "gain_db": result["gain_db"], "s11_db": result["s11_db"]}
+    figures = {"code": code, "gain_db": result["gain_db"], "s11_db": result["s11_db"],
+               "gate_on_spread_mv": (max(lo["phase_on"]) - min(lo["phase_on"])) * 1e3,
+               "gate_off_spread_mv": (max(lo["phase_off"]) - min(lo["phase_off"])) * 1e3,
+               "gate_drift_mv": lo["drift"] * 1e3}
     if f_lo == trim.F_TRIM:
         predicted = table[code]["gain_db"]
         figures |= {
@@ -23,6 +28,7 @@ def main():
             "pole_mhz": result["pole_mhz"],
             "irr_db": result["irr_db"],
             "power_mw": result["power_mw"],
+            "offset_mv": result["offset_mv"],
             "gm_ms": found["tia"]["gm"] * 1e3,
         }
         # the untrimmed part at the typical corner

@@ -43,23 +43,24 @@ xrli li xdut.in 0 rppd w=2u l=3.2u m=1 b=0
 xslq xdut.qp gl lq 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xrlq lq xdut.qn 0 rppd w=2u l=3.2u m=1 b=0
 
+* each run stops 2 us after release: the 1.5 us limit and the 0.4 us tail that gives the final value
 .control
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
 set wr_singlescale
 set wr_vecnames
-tran 1n 3.1u 0 1n
+tran 1n 2.1u 0 1n
 wrdata wake_same.txt v(bbip) v(bbin) v(bbqp) v(bbqn)
 alterparam opposite=1
 reset
-tran 1n 3.1u 0 1n
+tran 1n 2.1u 0 1n
 wrdata wake_opposite.txt v(bbip) v(bbin) v(bbqp) v(bbqn)
 alterparam load=1
 reset
-tran 1n 3.1u 0 1n
+tran 1n 2.1u 0 1n
 wrdata wake_opposite_loaded.txt v(bbip) v(bbin) v(bbqp) v(bbqn)
 alterparam opposite=0
 reset
-tran 1n 3.1u 0 1n
+tran 1n 2.1u 0 1n
 wrdata wake_same_loaded.txt v(bbip) v(bbin) v(bbqp) v(bbqn)
 .endc
 .end

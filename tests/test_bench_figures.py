@@ -82,3 +82,41 @@ def test_conduction_window_is_the_share_above_threshold():
     # a higher threshold on a sloped edge shortens the window, a lower one lengthens it
     ramp = [0.58 + 1.02 * np.clip(1 - abs(phase - 0.5) * 4, 0, 1)]
     assert blocks.conduction_window(ramp, 1.3)[0] < blocks.conduction_window(ramp, 0.9)[0]
+
+
+def lo_gates(settle_tau, levels=(0.0, 0.0, 0.0, 0.0), periods=70, f_lo=868e6):
+    """Four 25% gates between 0.58 and 1.6 V, each offset by its level and decaying towards it."""
+    t = np.linspace(0, periods / f_lo, periods * 400 + 1)
+    phase = (t * f_lo) % 1
+    gates = []
+    for k, level in enumerate(levels):
+        pulse = np.where((phase - k / 4) % 1 < 0.25, 1.6, 0.58)
+        start = -0.5 if k == 3 else 0.0
+        gates.append(pulse + level + start * np.exp(-t / settle_tau))
+    return t, gates
+
+
+def test_gate_levels_known_answer():
+    from benches import blocks
+
+    t, gates = lo_gates(2e-9, levels=(0.0, 0.002, -0.003, 0.004))
+    found = blocks.gate_levels(t, gates, 1 / 868e6)
+    assert found["v_on"] == pytest.approx(1.60075, abs=1e-4)
+    assert found["phase_on"][3] - found["phase_on"][2] == pytest.approx(0.007, abs=1e-4)
+    assert found["v_off"] == pytest.approx(0.58075, abs=1e-4)
+
+
+def test_gate_levels_refuse_an_unsettled_bias():
+    from benches import blocks, simulate
+
+    t, gates = lo_gates(7.5e-9, periods=32)
+    with pytest.raises(simulate.SimulationFailed, match="still drifts"):
+        blocks.gate_levels(t, gates, 1 / 868e6)
+
+
+def test_gate_levels_refuse_a_short_record():
+    from benches import blocks
+
+    t, gates = lo_gates(2e-9, periods=12)
+    with pytest.raises(ValueError, match="shorter than"):
+        blocks.gate_levels(t, gates, 1 / 868e6)
