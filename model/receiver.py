@@ -9,7 +9,7 @@ from model import board as boards
 from model import mixer, tia
 
 CODES = 8
-OVERLAP = 0.01
+OVERLAP = 0.02
 S11_LIMIT = -10.0
 DESIGN_CODE = 4
 DESIGN_LOS = (868e6, 915e6)
@@ -54,7 +54,8 @@ class Params:
             setattr(self, name, check_number(name, getattr(self, name)))
         for name in ("c_rf", "c_bb_cm", "c_o", "c_in", "c_f"):
             setattr(self, name, check_number(name, getattr(self, name), allow_zero=True))
-        # phases that overlap a little at mid-swing are modelled as meeting exactly
+        # phases that overlap a little are modelled as meeting exactly: the window is read at the
+        # extrapolated threshold, where a switch is still many times its on resistance
         if self.window > 1 / mixer.PHASES + OVERLAP:
             raise ValueError(f"window {self.window} overlaps the next phase")
         if self.f_if >= self.f_lo / 2:

@@ -167,7 +167,7 @@ def test_params_refuse_missing_and_garbled_values():
         with pytest.raises(TypeError):
             receiver.Params(**{key: value for key, value in values.items() if key != name})
     for name, value in [("gm", -15e-3), ("r_sw", math.nan), ("r_f", [3900.0] * 7), ("r_f", [3900.0] * 7 + [0.0]),
-                        ("c_dac", [0.0] * 7 + [-1e-15]), ("window", 0.27), ("f_if", 500e6), ("c_rf", math.inf)]:
+                        ("c_dac", [0.0] * 7 + [-1e-15]), ("window", 0.28), ("f_if", 500e6), ("c_rf", math.inf)]:
         with pytest.raises(ValueError):
             receiver.Params(**{**values, name: value})
     for name, value in [("gm", "15m"), ("r_f", "3900"), ("board", None)]:
