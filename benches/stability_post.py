@@ -28,18 +28,23 @@ def worst(margins):
     return min(margins, key=margins.get)
 
 
-def main():
+def report_margins(prefix, switched):
+    """Margins of every code, switched case and mode written by a deck as PREFIX_CODE_ON_MODE, and the worst."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     margins = {}
     for code, on, mode in itertools.product(range(8), (0, 1), (-1, 1)):
-        case = f"stab_{code >> 2 & 1}{code >> 1 & 1}{code & 1}_{on}_{mode}"
-        margins[(code, "on" if on else "off", "dm" if mode < 0 else "cm")] = margin(folder, case)
+        case = f"{prefix}_{code >> 2 & 1}{code >> 1 & 1}{code & 1}_{on}_{mode}"
+        margins[(code, switched[on], "dm" if mode < 0 else "cm")] = margin(folder, case)
 
-    for (code, switch, mode), value in sorted(margins.items()):
-        print(f"code {code} pair {switch} {mode}: {value:.1f} deg")
+    for (code, state, mode), value in sorted(margins.items()):
+        print(f"code {code} {state} {mode}: {value:.1f} deg")
     case = worst(margins)
-    print(f"worst case: code {case[0]} pair {case[1]} {case[2]}")
+    print(f"worst case: code {case[0]} {case[1]} {case[2]}")
     simulate.report({"pm_deg": margins[case]})
+
+
+def main():
+    report_margins("stab", ("pair off", "pair on"))
 
 
 if __name__ == "__main__":
