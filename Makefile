@@ -8,6 +8,9 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG = signoff/temrix.toml
 CROSSED = crossed/temrix_crossed.toml
 CROSSINGS = tt_1v20_27,ss_1v14_m40,ff_1v26_85,ss_1v14_85,ff_1v14_85,ff_1v26_m40,ss_1v14_m40_rwcs_cbcs,ff_1v26_85_rbcs_cwcs
+# the whole receiver where the block runs moved furthest: most gm and power, least gm
+CROSSED_RX = ff_1v26_m40,ss_1v14_85
+CROSSED_BLOCKER = ss_1v14_85
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
 
@@ -48,7 +51,9 @@ wake: tools netlist
 crossed: tools netlist
 	@mkdir -p records
 	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), schematic"; \
-	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; } 2>&1 | tee records/crossed.txt
+	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
+	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
+	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
 
 clean:
 	rm -rf build
