@@ -6,6 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = lo_div2 lo_phase lo_driver sw_bias mixer bb_cap tia
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG = signoff/temrix.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED = crossed/temrix_crossed.toml
 CROSSINGS = tt_1v20_27,ss_1v14_m40,ff_1v26_85,ss_1v14_85,ff_1v14_85,ff_1v26_m40,ss_1v14_m40_rwcs_cbcs,ff_1v26_85_rbcs_cwcs
 # the whole receiver where the block runs moved furthest: most gm and power, least gm
@@ -31,9 +32,10 @@ tools:
 	@for tool in signoff ngspice xschem; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models || { echo "missing kit: ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
 
-# pytest runs even when the sign-off fails, and either failure fails the target
+# pytest runs even when a sign-off fails, and any failure fails the target
 test: tools netlist
-	status=0; signoff run $(CONFIG) || status=$$?; $(PYTHON) -m pytest -q tests || status=1; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTHON) -m pytest -q tests || status=1; exit $$status
 
 # records of what CI leaves out, committed with the command that wrote them
 corners: tools netlist
