@@ -10,6 +10,8 @@ PILOTS = (10e6, 15e6, 20e6, 25e6, 30e6)
 OFFSETS = (F_TONE, *PILOTS)
 TONE_DBM = -60.0
 Z0 = 50.0
+DUT = "xdut rfp rfn lo2x en trim0 trim1 trim2 bbip bbin bbqp bbqn vdda vddlo 0 temrix_rx"
+NAMES = ["v(port)", "i(vport)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)", "i(vdda)", "i(vddlo)"]
 
 
 def emf_amplitude(dbm):
@@ -34,7 +36,7 @@ def port_source(tones_at):
     return lines
 
 
-def deck(f_lo, code, tones_at, stop, name):
+def deck(f_lo, code, tones_at, stop, name, saved=NAMES):
     t_clock = 1 / (2 * f_lo)
     lines = [
         simulate.deck_head(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}"),
@@ -48,25 +50,22 @@ def deck(f_lo, code, tones_at, stop, name):
         f"rsource emf sense {Z0}",
         "vport sense port 0",
         "xboard port rfp rfn board",
-        "xdut rfp rfn lo2x en trim0 trim1 trim2 bbip bbin bbqp bbqn vdda vddlo 0 temrix_rx",
+        DUT,
         blocks.output_loads(),
         ".control",
-        "save v(port) i(vport) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdda) i(vddlo)",
+        f"save {' '.join(saved)}",
         f"tran 5p {stop} 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(port) i(vport) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdda) i(vddlo)",
+        f"wrdata {name}.txt {' '.join(saved)}",
         ".endc",
     ]
     return "\n".join(lines)
 
 
-NAMES = ["v(port)", "i(vport)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)", "i(vdda)", "i(vddlo)"]
-
-
-def simulate_receiver(f_lo, code, tones_at, stop, name):
-    simulate.run(deck(f_lo, code, tones_at, stop, name), name)
-    return waves.read_wrdata(simulate.corner()["dir"] / f"{name}.txt", NAMES)
+def simulate_receiver(f_lo, code, tones_at, stop, name, saved=NAMES):
+    simulate.run(deck(f_lo, code, tones_at, stop, name, saved), name)
+    return waves.read_wrdata(simulate.corner()["dir"] / f"{name}.txt", saved)
 
 
 def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=()):
