@@ -42,7 +42,8 @@ corners: tools netlist
 	@mkdir -p records
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), schematic"; \
 	  signoff sim $(CONFIG) corners; \
-	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8; } 2>&1 | tee records/corners.txt
+	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8; \
+	  signoff sim $(CONFIG) stress --corner ff_1v26_85; } 2>&1 | tee records/corners.txt
 
 wake: tools netlist
 	@mkdir -p records
