@@ -22,3 +22,5 @@ Each failure met during design has a short note of its own, with its cause and f
      - the plan's Rin window excluded codes that match well
    * - failure_wake_dc_blocks.rst
      - the output common mode missed the 0.5 us stretch row
+   * - failure_gate_bias_settling.rst
+     - the LO block run sampled an unsettled gate bias, and the settled window at ff_1v26_85 stopped the model
