@@ -1,7 +1,8 @@
 import math
 import re
 
-from benches import blocks, netlist, simulate, trim
+from benches import blocks, simulate, trim
+from measure import netlist
 from model import noise
 
 T_REFERENCE = 290.0
@@ -24,8 +25,15 @@ def device_noise(log):
     return {path.removeprefix("n."): value for path, (_, value) in devices.items()}
 
 
+def subcircuit(text, cell):
+    library, _ = netlist.parse(text, "the simulated netlist")
+    if cell not in library:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return library[cell].ports, library[cell].instances
+
+
 def channel(device):
-    return (device.nets[0], device.nets[2]) if device.model in NMOS else device.nets[:2]
+    return (device.nodes[0], device.nodes[2]) if device.cell in NMOS else tuple(device.nodes[:2])
 
 
 def feedback_legs(text, cell="tia", inputs=("inp", "inn")):
@@ -34,16 +42,16 @@ def feedback_legs(text, cell="tia", inputs=("inp", "inn")):
     A switch is an NMOS whose channel joins an input to another net that an rsil touches, so the
     extraction's device names and finger split do not matter.
     """
-    ports, devices = netlist.subcircuit(text, cell)
+    ports, devices = subcircuit(text, cell)
     if missing := [net for net in inputs if net not in ports]:
         raise ValueError(f"subcircuit {cell} has no port {', '.join(missing)}")
 
     # a shorted dummy puts no noise on any net
-    resistors = [device for device in devices if device.model == RESISTOR and device.nets[0] != device.nets[1]]
-    resistor_nets = {net for device in resistors for net in device.nets[:2]}
+    resistors = [device for device in devices if device.cell == RESISTOR and device.nodes[0] != device.nodes[1]]
+    resistor_nets = {net for device in resistors for net in device.nodes[:2]}
     switches = []
     for device in devices:
-        if device.model not in NMOS:
+        if device.cell not in NMOS:
             continue
         for near, far in (channel(device), channel(device)[::-1]):
             if near in inputs and far not in inputs and far in resistor_nets:
@@ -73,19 +81,19 @@ def feedback_legs(text, cell="tia", inputs=("inp", "inn")):
                 raise ValueError(f"subcircuit {cell}: {RESISTOR} {device.name} is in neither feedback network")
             legs[side].append(device)
     for net, found in legs.items():
-        if not any(device.model == RESISTOR for device in found):
+        if not any(device.cell == RESISTOR for device in found):
             raise ValueError(f"subcircuit {cell}: the feedback of {net} has no {RESISTOR} leg")
-        if not any(device.model in NMOS for device in found):
+        if not any(device.cell in NMOS for device in found):
             raise ValueError(f"subcircuit {cell}: the feedback of {net} has no switch")
     return {net: [device.name for device in found] for net, found in legs.items()}
 
 
 def on_switches(text, cell="mixer", gate="g0", outputs=("ip", "in")):
     """The mixer switches driven from one gate net, for each baseband output."""
-    ports, devices = netlist.subcircuit(text, cell)
+    ports, devices = subcircuit(text, cell)
     if missing := [net for net in (gate, *outputs) if net not in ports]:
         raise ValueError(f"subcircuit {cell} has no port {', '.join(missing)}")
-    found = {net: [device.name for device in devices if device.model in NMOS and device.nets[1] == gate
+    found = {net: [device.name for device in devices if device.cell in NMOS and device.nodes[1] == gate
                    and net in channel(device)] for net in outputs}
     if empty := [net for net, names in found.items() if not names]:
         raise ValueError(f"subcircuit {cell}: no switch on {gate} reaches {', '.join(empty)}")
