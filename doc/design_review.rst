@@ -124,3 +124,87 @@ the row, bench or record that exercises it.
        prints Rin for every code.
      - rows s11_868, s11_915, gain
 
+   * - C1
+     - Magic extracts one device per gate finger. Drawn as they stood, the two tias would hold 366
+       fingers (200 in the header), the receiver would grow from 211 PSP instances to about 890, and the
+       blocker testbench would pass its 60 minutes.
+     - serious
+     - The header is drawn in a few wide fingers, the matched devices keep only the fingers that their
+       interdigitation needs, and one rx run is timed on the extraction at ss_1v14_m40 before the rows
+       move to it.
+     - CI wall time in the README, row blocker at every corner
+   * - C2
+     - The wake rows ran their mismatch samples at the typical corner alone, while the specification
+       asks for every corner and mismatch.
+     - serious
+     - The five wake rows list all three corners, so the wake testbench runs 48 times. Each transient
+       now stops 2 us after release, the 1.5 us limit and the 0.4 us tail that gives the final value.
+     - rows wake_cm, wake_dm, startup at every corner
+   * - C3
+     - The noise testbench picked the tia's feedback devices by instance name and expected 14 of them.
+       An extraction renumbers devices and splits fingers, so the nf row would fail at every corner once
+       the tia is drawn.
+     - serious
+     - The feedback devices are found by model and nets in the simulated netlist: every rsil leg, and
+       every NMOS whose channel joins a tia input to a net that an rsil touches. The mixer's on switches
+       are found by their gate net.
+     - row nf, tests on an extracted-style netlist in ``tests/cases/``
+   * - C4
+     - A planted fault in the tia schematic stops reaching the simulation once the extraction replaces
+       it, so the faults check would report a miss.
+     - minor
+     - Both circuit faults sit in cells that stay schematic, one in the mixer and one in sw_bias.
+     - faults check of ``signoff/temrix.toml``
+   * - C5
+     - The LO block run sampled the switch gates while their bias was still settling through the
+       rppd (about 7.5 ns). Gate 3 was 30 mV low and the others 5 mV high, and the model's levels and
+       conduction window came from these samples.
+     - minor
+     - The run lasts 8 time constants before its 8 sampled periods and fails if a gate still drifts by
+       more than 3 mV. The rx testbench prints the spread of the four phases.
+     - row model_agreement, figures rx.gate_on_spread_mv and rx.gate_drift_mv
+   * - C6
+     - With the settled bias the conduction window at ff_1v26_85 grew to 0.2605 of the period, and the
+       model refused it as an overlap of the next phase. Every receiver testbench failed at that corner.
+     - serious
+     - The model takes overlaps of up to 2% of the period at the extrapolated threshold as phases that
+       meet exactly. The transistors gave 25.46 dB against the model's 25.78 dB there.
+     - row model_agreement at ff_1v26_85
+   * - C7
+     - A bend adds about 0.73 um of effective rsil length and LVS allows 1% in size, so a 1740 um leg
+       drawn as a snake simulates 1.4% high and may fail LVS.
+     - minor
+     - The schematic gives each rsil leg its snake's l, b and ps, and the block runs are repeated.
+     - tia LVS, rows gain and model_agreement
+   * - C8
+     - The blocker drop was read against the port voltage only. A compressed tia raises the mixer's
+       input resistance and lifts the port voltage, which hides part of the drop.
+     - minor
+     - The row keeps the specification's figure, and the blocker testbench prints the drop against the
+       source EMF beside it.
+     - figure blocker.drop_emf_db at every corner
+   * - C9
+     - The switch gates are boosted to about 1.6 V above ground, while the thin oxide is rated for a VGS
+       of at most 1.65 V (SG13G2 Process Specification, Sections 2.1 and 2.2).
+     - minor
+     - No change. With the blocker present at ff_1v26_85 the largest gate-to-source and gate-to-drain
+       voltages are 1.32 V. Only the gate-to-bulk voltage of the mixer switches exceeds 1.65 V, with a
+       peak of 1.83 V in the first LO periods after a start from a settled gate bias. The channel is
+       then inverted, so the oxide sees the gate-to-channel voltage.
+     - stress testbench in the ``make corners`` record
+   * - X1
+     - The blocks could fail at combinations that the specification's ranges allow but the three
+       locked corners do not hold: slow and hot at low supply, fast and hot at low supply, fast and cold
+       at high supply, and rsil and MIM against the transistors.
+     - minor
+     - None needed. The block runs, the stability and power-down testbenches, and the whole receiver at
+       the two crossings that moved furthest met every row.
+     - ``make crossed`` record
+   * - X2
+     - Under mismatch the four LO phases differ by up to 1.5% of the period. One of eight seeded samples
+       at tt_1v20_27 gave 24.6 dB of image rejection, with I and Q 0.86 dB and 3.6 degrees apart, against
+       the row's 25 dB, which the nominal circuit meets with 42.2 dB.
+     - serious
+     - Open. The quadrature row runs without mismatch, so this case is listed in ``signoff/pending``
+       with its figure until the LO path's timing is matched.
+     - ``make corners`` record, rx testbench with eight samples
