@@ -16,12 +16,12 @@ C {opin.sym} -200 160 0 0 {name=p9 lab=outp}
 C {opin.sym} -200 180 0 0 {name=p10 lab=outn}
 C {iopin.sym} -200 200 0 0 {name=p11 lab=fbp}
 C {iopin.sym} -200 220 0 0 {name=p12 lab=fbn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH w=2000u l=0.45u ng=200 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH w=2000u l=0.45u ng=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l1 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 180 100 0 1 {name=l2 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 70 0 0 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {thick-oxide header, 25 mV drop at 2.8 mA, leaks nA when off} 240 140 0 0 0.2 0.2 {}
+T {thick-oxide header, 25 mV drop at 2.8 mA, leaks nA when off, 100 um fingers as it only switches DC} 240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MEP w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 130 0 0 {name=l5 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 600 100 0 1 {name=l6 sig_type=std_logic lab=en}
@@ -38,43 +38,43 @@ C {sg13g2_pr/cap_cmim.sym} 1460 100 0 0 {name=CD w=30u l=30u model=cap_cmim spic
 C {lab_pin.sym} 1460 70 0 0 {name=l13 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 1460 130 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {local decoupling, 1.35 pF} 1500 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MP1 w=144u l=0.5u ng=36 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MP1 w=144u l=0.5u ng=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 180 300 0 1 {name=l16 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 270 0 0 {name=l17 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 220 300 0 0 {name=l18 sig_type=std_logic lab=vddt}
-T {main, 2x nmos width for trip near 0.5 V} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 300 0 0 {name=MN1 w=72u l=0.5u ng=18 model=sg13_lv_nmos spiceprefix=X}
+T {main, 2x nmos width for trip near 0.5 V, 12 fingers for an ABBA row with MP2} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 300 0 0 {name=MN1 w=72u l=0.5u ng=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 270 0 0 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 300 0 1 {name=l20 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 640 330 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {main, 17 mS per inverter at tt, L for headroom at ss} 660 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 300 0 0 {name=MP2 w=144u l=0.5u ng=36 model=sg13_lv_pmos spiceprefix=X}
+T {main, 17 mS per inverter at tt, L for headroom at ss, 12 fingers under those of MP1} 660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 300 0 0 {name=MP2 w=144u l=0.5u ng=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1020 300 0 1 {name=l24 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1060 270 0 0 {name=l25 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 1060 300 0 0 {name=l26 sig_type=std_logic lab=vddt}
 T {main, as XMP1} 1080 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 300 0 0 {name=MN2 w=72u l=0.5u ng=18 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 300 0 0 {name=MN2 w=72u l=0.5u ng=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 270 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1440 300 0 1 {name=l28 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1480 330 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 300 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {main, as XMN1} 1500 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP3 w=28u l=0.5u ng=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP3 w=28u l=0.5u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 530 0 0 {name=l31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 500 0 1 {name=l32 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 470 0 0 {name=l33 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 220 500 0 0 {name=l34 sig_type=std_logic lab=vddt}
-T {diode load, 0.19 of main} 240 540 0 0 0.2 0.2 {}
+T {diode load, 0.19 of main, 4 fingers for an ABBA row} 240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 500 0 0 {name=MN3 w=14u l=0.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 470 0 0 {name=l35 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 500 0 1 {name=l36 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 640 530 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 500 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {diode load} 660 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 500 0 0 {name=MP4 w=28u l=0.5u ng=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 500 0 0 {name=MP4 w=28u l=0.5u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 530 0 0 {name=l39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 500 0 1 {name=l40 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1060 470 0 0 {name=l41 sig_type=std_logic lab=vddt}
@@ -92,29 +92,29 @@ C {lab_pin.sym} 180 700 0 1 {name=l48 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 670 0 0 {name=l49 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 220 700 0 0 {name=l50 sig_type=std_logic lab=vddt}
 T {cross pair at 0.71 of diode, Ro near 0.6 kohm} 240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 700 0 0 {name=MN5 w=10u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 700 0 0 {name=MN5 w=10u l=0.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 670 0 0 {name=l51 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 700 0 1 {name=l52 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 640 730 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 700 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {cross pair} 660 740 0 0 0.2 0.2 {}
+T {cross pair, 4 fingers for an ABBA row} 660 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 700 0 0 {name=MP6 w=20u l=0.5u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 730 0 0 {name=l55 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 700 0 1 {name=l56 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1060 670 0 0 {name=l57 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 1060 700 0 0 {name=l58 sig_type=std_logic lab=vddt}
 T {cross pair} 1080 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 700 0 0 {name=MN6 w=10u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 700 0 0 {name=MN6 w=10u l=0.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 670 0 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 700 0 1 {name=l60 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1480 730 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 700 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {cross pair} 1500 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 900 0 0 {name=R0P w=0.5u l=538u body=vss b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 900 0 0 {name=R0P w=0.5u l=44.1633u body=vss b=11 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 200 870 0 0 {name=l63 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 200 930 0 0 {name=l64 sig_type=std_logic lab=fbn}
-T {fixed leg 7.41 kohm, Rf at code 7} 240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 900 0 0 {name=R0N w=0.5u l=538u body=vss b=0 m=1 model=rsil spiceprefix=X}
+T {fixed leg 7.41 kohm, Rf at code 7, drawn as 12 legs} 240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 900 0 0 {name=R0N w=0.5u l=44.1633u body=vss b=11 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 620 870 0 0 {name=l65 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 930 0 0 {name=l66 sig_type=std_logic lab=fbp}
 T {fixed leg 7.41 kohm} 660 940 0 0 0.2 0.2 {}
@@ -174,11 +174,11 @@ C {lab_pin.sym} 1440 1300 0 1 {name=l100 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 1480 1330 0 0 {name=l101 sig_type=std_logic lab=a0n}
 C {lab_pin.sym} 1480 1300 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {leg switch} 1500 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 1500 0 0 {name=R1P w=0.5u l=1740u body=vss b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 1500 0 0 {name=R1P w=0.5u l=42.785u body=vss b=39 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 200 1470 0 0 {name=l103 sig_type=std_logic lab=a0p}
 C {lab_pin.sym} 200 1530 0 0 {name=l104 sig_type=std_logic lab=fbn}
-T {bit0 leg, 24.7 kohm with its switch} 240 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 1500 0 0 {name=R1N w=0.5u l=1740u body=vss b=0 m=1 model=rsil spiceprefix=X}
+T {bit0 leg, 24.7 kohm with its switch, drawn as 40 legs} 240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 1500 0 0 {name=R1N w=0.5u l=42.785u body=vss b=39 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 620 1470 0 0 {name=l105 sig_type=std_logic lab=a0n}
 C {lab_pin.sym} 620 1530 0 0 {name=l106 sig_type=std_logic lab=fbp}
 T {bit0 leg} 660 1540 0 0 0.2 0.2 {}
@@ -194,11 +194,11 @@ C {lab_pin.sym} 1440 1500 0 1 {name=l112 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1480 1530 0 0 {name=l113 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1480 1500 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {leg switch} 1500 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 1700 0 0 {name=R2P w=0.5u l=869u body=vss b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 1700 0 0 {name=R2P w=0.5u l=42.76u body=vss b=19 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 200 1670 0 0 {name=l115 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 200 1730 0 0 {name=l116 sig_type=std_logic lab=fbn}
-T {bit1 leg, 12.35 kohm with its switch} 240 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 1700 0 0 {name=R2N w=0.5u l=869u body=vss b=0 m=1 model=rsil spiceprefix=X}
+T {bit1 leg, 12.35 kohm with its switch, drawn as 20 legs} 240 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 1700 0 0 {name=R2N w=0.5u l=42.76u body=vss b=19 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 620 1670 0 0 {name=l117 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 620 1730 0 0 {name=l118 sig_type=std_logic lab=fbp}
 T {bit1 leg} 660 1740 0 0 0.2 0.2 {}
@@ -214,35 +214,11 @@ C {lab_pin.sym} 1440 1700 0 1 {name=l124 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1480 1730 0 0 {name=l125 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 1480 1700 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {leg switch} 1500 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 1900 0 0 {name=R3P w=0.5u l=434u body=vss b=0 m=1 model=rsil spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 1900 0 0 {name=R3P w=0.5u l=42.74u body=vss b=9 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 200 1870 0 0 {name=l127 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 200 1930 0 0 {name=l128 sig_type=std_logic lab=fbn}
-T {bit2 leg, 6.17 kohm with its switch} 240 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 620 1900 0 0 {name=R3N w=0.5u l=434u body=vss b=0 m=1 model=rsil spiceprefix=X}
+T {bit2 leg, 6.17 kohm with its switch, drawn as 10 legs} 240 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 1900 0 0 {name=R3N w=0.5u l=42.74u body=vss b=9 ps=0.18u m=1 model=rsil spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l m=@m b=@b ps=@ps"}
 C {lab_pin.sym} 620 1870 0 0 {name=l129 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 620 1930 0 0 {name=l130 sig_type=std_logic lab=fbp}
 T {bit2 leg} 660 1940 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1900 0 0 {name=CW1 value=20f m=1 }
-C {lab_pin.sym} 1040 1870 0 0 {name=l131 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1040 1930 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {output wire estimate} 1080 1940 0 0 0.2 0.2 {}
-C {capa.sym} 1460 1900 0 0 {name=CW2 value=20f m=1 }
-C {lab_pin.sym} 1460 1870 0 0 {name=l133 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1460 1930 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {output wire estimate} 1500 1940 0 0 0.2 0.2 {}
-C {capa.sym} 200 2100 0 0 {name=CW3 value=30f m=1 }
-C {lab_pin.sym} 200 2070 0 0 {name=l135 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 200 2130 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {input wire estimate, to mixer} 240 2140 0 0 0.2 0.2 {}
-C {capa.sym} 620 2100 0 0 {name=CW4 value=30f m=1 }
-C {lab_pin.sym} 620 2070 0 0 {name=l137 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 620 2130 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {input wire estimate} 660 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2100 0 0 {name=CW5 value=10f m=1 }
-C {lab_pin.sym} 1040 2070 0 0 {name=l139 sig_type=std_logic lab=fbp}
-C {lab_pin.sym} 1040 2130 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {loop-break wire estimate} 1080 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1460 2100 0 0 {name=CW6 value=10f m=1 }
-C {lab_pin.sym} 1460 2070 0 0 {name=l141 sig_type=std_logic lab=fbn}
-C {lab_pin.sym} 1460 2130 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {loop-break wire estimate} 1500 2140 0 0 0.2 0.2 {}
