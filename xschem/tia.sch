@@ -16,12 +16,12 @@ C {opin.sym} -200 160 0 0 {name=p9 lab=outp}
 C {opin.sym} -200 180 0 0 {name=p10 lab=outn}
 C {iopin.sym} -200 200 0 0 {name=p11 lab=fbp}
 C {iopin.sym} -200 220 0 0 {name=p12 lab=fbn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH w=2000u l=0.45u ng=20 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MH w=2000u l=0.45u ng=25 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l1 sig_type=std_logic lab=vddt}
 C {lab_pin.sym} 180 100 0 1 {name=l2 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 70 0 0 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {thick-oxide header, 25 mV drop at 2.8 mA, leaks nA when off, 100 um fingers as it only switches DC} 240 140 0 0 0.2 0.2 {}
+T {thick-oxide header, 25 mV drop at 2.8 mA, leaks nA when off, 80 um fingers as it only switches DC} 240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MEP w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 130 0 0 {name=l5 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 600 100 0 1 {name=l6 sig_type=std_logic lab=en}
