@@ -3,6 +3,7 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = lo_div2 lo_phase lo_driver sw_bias mixer bb_cap tia
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG = signoff/temrix.toml
@@ -15,9 +16,9 @@ CROSSED_BLOCKER = ss_1v14_85
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
 
-.PHONY: typ test netlist tools corners wake crossed clean
+.PHONY: typ test netlist tools core corners wake crossed clean
 
-typ: tools netlist
+typ: tools netlist core
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
 
 netlist: $(NETLISTS)
@@ -28,30 +29,41 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; rm -f $@; exit 1; }
 
+# the generators name a cell by a hash of its parameters, and Magic reads a stale cell of that name
+# from its folder instead of drawing it again, so the folder starts empty
+core: build/gds/tia.gds
+
+build/gds/tia.gds: layout/tia.tcl
+	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
+	@test -f $(MAGICRC) || { echo "missing kit: no Magic setup under $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	rm -rf build/mag build/gds/tia.gds && mkdir -p build/mag build/gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia.tcl >../core.log 2>&1 </dev/null
+	@grep -q '^tia drawn' build/core.log || { echo "magic did not draw the tia (see build/core.log)"; rm -f $@; exit 1; }
+
 tools:
-	@for tool in signoff ngspice xschem; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice xschem magic netgen klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models || { echo "missing kit: ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
 
 # pytest runs even when a sign-off fails, and any failure fails the target
-test: tools netlist
+test: tools netlist core
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) -m pytest -q tests || status=1; exit $$status
 
 # records of what CI leaves out, committed with the command that wrote them
-corners: tools netlist
+corners: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), schematic"; \
 	  signoff sim $(CONFIG) corners; \
 	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8; \
 	  signoff sim $(CONFIG) stress --corner ff_1v26_85; } 2>&1 | tee records/corners.txt
 
-wake: tools netlist
+wake: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), schematic"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
 
 # block runs at the crossings of process, supply, temperature and passives, outside CI
-crossed: tools netlist
+crossed: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), schematic"; \
 	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
