@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # the generators name a cell by a hash of its parameters, and Magic reads a stale cell of that name
 # from its folder instead of drawing it again, so the folder starts empty
-core: build/gds/tia.gds
+core: build/gds/tia.gds build/extracted/tia_merged.spice
 
 build/gds/tia.gds: layout/tia.tcl
 	@command -v magic >/dev/null || { echo "missing tool: magic"; exit 1; }
@@ -39,6 +39,12 @@ build/gds/tia.gds: layout/tia.tcl
 	rm -rf build/mag build/gds/tia.gds && mkdir -p build/mag build/gds
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia.tcl >../core.log 2>&1 </dev/null
 	@grep -q '^tia drawn' build/core.log || { echo "magic did not draw the tia (see build/core.log)"; rm -f $@; exit 1; }
+
+# signoff's extraction of the tia, matched to its schematic, then the receiver's copy with the
+# parallel fingers merged
+build/extracted/tia_merged.spice: build/gds/tia.gds build/netlist/tia.spice layout/merge_fingers.py
+	signoff extract signoff/tia.toml tia
+	$(PYTHON) layout/merge_fingers.py build/extracted/tia.spice $@
 
 tools:
 	@for tool in signoff ngspice xschem magic netgen klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
