@@ -4,6 +4,7 @@ export PDK = ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 CELLS = lo_div2 lo_phase lo_driver sw_bias mixer bb_cap tia
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG = signoff/temrix.toml
@@ -16,7 +17,7 @@ CROSSED_BLOCKER = ss_1v14_85
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
 
-.PHONY: typ test netlist tools core corners wake crossed clean
+.PHONY: typ test netlist tools core layout_png corners wake crossed clean
 
 typ: tools netlist core
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -45,6 +46,12 @@ build/gds/tia.gds: layout/tia.tcl
 build/extracted/tia_merged.spice: build/gds/tia.gds build/netlist/tia.spice layout/merge_fingers.py
 	signoff extract signoff/tia.toml tia
 	$(PYTHON) layout/merge_fingers.py build/extracted/tia.spice $@
+
+# the picture in doc/, committed
+layout_png: build/gds/tia.gds
+	@command -v klayout >/dev/null || { echo "missing tool: klayout"; exit 1; }
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r layout/png.py -rd gds=build/gds/tia.gds -rd lyp=$(LYP) \
+	  -rd png=doc/tia_layout.png -rd width=1200 -rd height=670
 
 tools:
 	@for tool in signoff ngspice xschem magic netgen klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
