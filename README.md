@@ -27,10 +27,10 @@ with each output and DC blocks of 33 pF, with inductor Q of 30 and capacitor Q o
 
 ## Results
 
-Every figure below comes from the schematic, since no layout is drawn yet, simulated with ngspice 45.
-The table is the CI run of `signoff run signoff/temrix.toml` at revision caff8f1, in which every
-binding row was met and the verdict was SIGNOFF PASS. At each corner the trim code is the model's choice
-from block runs at that corner.
+Every figure below comes from the schematic, simulated with ngspice 45, since the table predates the
+drawn tia (`doc/drawn_core.rst`). The table is the CI run of `signoff run signoff/temrix.toml` at
+revision caff8f1, in which every binding row was met and the verdict was SIGNOFF PASS. At each corner
+the trim code is the model's choice from block runs at that corner.
 
 | figure | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
 |---|---|---|---|---|
@@ -65,6 +65,7 @@ differential output stayed under 10.6 mV.
 ## Getting started
 
 ```
+make core    # the tia drawn by Magic, and the extraction of it that the receiver benches simulate
 make typ     # the whole receiver at tt_1v20_27, LO 868 MHz, -60 dBm tone 5 MHz above: gain and S11
 make test    # what CI runs: signoff run signoff/temrix.toml, then pytest
 ```
@@ -79,7 +80,7 @@ The project needs these tools, which the machine image provides:
   signed off.
 - ngspice 45, with the kit's OSDI models.
 - xschem, which netlists the leaf cells.
-- Magic, netgen and KLayout, for the drawn core once it exists.
+- Magic, netgen and KLayout, for the drawn tia.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with numpy and scipy, and pytest for the tests. `.ci/run` installs them with pip.
 
@@ -115,15 +116,16 @@ capacitors and the bias, but not the recharge of the board's DC blocks through t
 
 ## Verification
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics, runs
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics, draws the tia, runs
 `signoff run signoff/temrix.toml` whole and then pytest, and prints `signoff/pending` and its wall time.
 The run quoted above took 1721 s on eight cores, 1703 s of it in the sign-off's specification check.
 The blocker testbench, 1050 ns of the whole receiver, is the longest single run.
-The sign-off's faults check plants two circuit slips from `tests/faults/` in copies of the project
+The sign-off's faults check plants three slips from `tests/faults/` in copies of the project
 and reruns the row that each one aims at, at each of that row's corners. In the mixer, the gate of the phase-2 switch M2P
 on g0 joins rfp to both baseband nodes in phase 0, which the noise row must catch. In sw_bias, the
 header's gate on en in place of en_b keeps the gate bias divider on in power-down, which the
-power-down current row must catch.
+power-down current row must catch. In the tia's Magic script, the via between the loads' outp gate
+bar and the outp strap is left out, which the tia's LVS must catch.
 Rows not yet met and parts not yet built are listed in `signoff/pending`. The findings of the design
 review and the test that covers each are in `doc/design_review.rst`, and each design failure met so far
 has a note in `doc/`.
