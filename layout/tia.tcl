@@ -362,8 +362,9 @@ pin fbn metal4 [expr {[lindex $fbn 0] - 0.3}] [expr {$yFbn - 0.3}] [expr {[linde
 pin fbp metal4 [expr {[lindex $fbp 0] - 0.3}] [expr {$yFbp - 0.3}] [expr {[lindex $fbp 1] + 0.3}] [expr {$yFbp + 0.3}]
 
 # leg switches
-foreach {leg nf bus yBus gate yGate} [list r1p 1 inp $yInp g0 $yG0 r1n 1 inn $yInn g0 $yG0 \
-        r2p 2 inp $yInp g1 $yG1 r2n 2 inn $yInn g1 $yG1 r3p 4 inp $yInp g2 $yG0 r3n 4 inn $yInn g2 $yG0] {
+set gateTaps {}
+foreach {leg nf yBus gate yGate} [list r1p 1 $yInp g0 $yG0 r1n 1 $yInn g0 $yG0 \
+        r2p 2 $yInp g1 $yG1 r2n 2 $yInn g1 $yG1 r3p 4 $yInp g2 $yG0 r3n 4 $yInn g2 $yG0] {
     set r1 [lindex [dict get $ends $leg] 0]
     set sx [expr {$nf == 1 ? $r1 - 0.34 : $r1}]
     set switch [device sg13_lv_nmos w 5 l 0.3 nf $nf guard 1 conn_gates 1 topc 1 botc 0 \
