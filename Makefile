@@ -14,6 +14,7 @@ CROSSINGS = tt_1v20_27,ss_1v14_m40,ff_1v26_85,ss_1v14_85,ff_1v14_85,ff_1v26_m40,
 # the whole receiver where the block runs moved furthest: most gm and power, least gm
 CROSSED_RX = ff_1v26_m40,ss_1v14_85
 CROSSED_BLOCKER = ss_1v14_85
+RECORD_VIEWS = the tia from its merged extraction, the other cells schematic
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
 
@@ -65,20 +66,20 @@ test: tools netlist core
 # records of what CI leaves out, committed with the command that wrote them
 corners: tools netlist core
 	@mkdir -p records
-	{ echo "# written by make corners at $$(git rev-parse --short HEAD), schematic"; \
+	{ echo "# written by make corners at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) corners; \
 	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8; \
 	  signoff sim $(CONFIG) stress --corner ff_1v26_85; } 2>&1 | tee records/corners.txt
 
 wake: tools netlist core
 	@mkdir -p records
-	{ echo "# written by make wake at $$(git rev-parse --short HEAD), schematic"; \
+	{ echo "# written by make wake at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
 
 # block runs at the crossings of process, supply, temperature and passives, outside CI
 crossed: tools netlist core
 	@mkdir -p records
-	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), schematic"; \
+	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
 	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
