@@ -188,7 +188,7 @@ the row, bench or record that exercises it.
        of at most 1.65 V (SG13G2 Process Specification, Sections 2.1 and 2.2).
      - minor
      - No change. With the blocker present at ff_1v26_85 the largest gate-to-source and gate-to-drain
-       voltages are 1.32 V. Only the gate-to-bulk voltage of the mixer switches exceeds 1.65 V, with a
+       voltages are 1.33 V. Only the gate-to-bulk voltage of the mixer switches exceeds 1.65 V, with a
        peak of 1.83 V in the first LO periods after a start from a settled gate bias. The channel is
        then inverted, so the oxide sees the gate-to-channel voltage.
      - stress testbench in the ``make corners`` record
@@ -201,9 +201,9 @@ the row, bench or record that exercises it.
        the two crossings that moved furthest met every row.
      - ``make crossed`` record
    * - X2
-     - Under mismatch the four LO phases differ by up to 1.5% of the period. One of eight seeded samples
-       at tt_1v20_27 gave 24.6 dB of image rejection, with I and Q 0.86 dB and 3.6 degrees apart, against
-       the row's 25 dB, which the nominal circuit meets with 42.2 dB.
+     - Under mismatch the four LO phases differ by up to 1.5% of the period. The worst of eight seeded
+       samples at tt_1v20_27 gave 24.3 dB of image rejection, with I and Q 0.86 dB and 3.6 degrees apart,
+       against the row's 25 dB, which the nominal circuit meets with 41.4 dB.
      - serious
      - Open. The quadrature row runs without mismatch, so this case is listed in ``signoff/pending``
        with its figure until the LO path's timing is matched.

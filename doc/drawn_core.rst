@@ -32,7 +32,8 @@ the extraction.
 Sign-off
 --------
 
-``signoff run signoff/tia.toml`` gives SIGNOFF PASS.
+``signoff run signoff/tia.toml`` gave SIGNOFF PASS in the clean-clone run of ``.ci/run`` at revision
+f53c5ab, on Magic's extraction of the tia.
 
 .. list-table::
    :header-rows: 1

@@ -24,3 +24,7 @@ Each failure met during design has a short note of its own, with its cause and f
      - the output common mode missed the 0.5 us stretch row
    * - failure_gate_bias_settling.rst
      - the LO block run sampled an unsettled gate bias, and the settled window at ff_1v26_85 stopped the model
+   * - failure_snake_gap.rst
+     - every rsil snake from the kit's generator was open
+   * - failure_quadrature_mismatch.rst
+     - one mismatch sample gave 24.3 dB of image rejection

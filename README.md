@@ -27,52 +27,92 @@ with each output and DC blocks of 33 pF, with inductor Q of 30 and capacitor Q o
 
 ## Results
 
-Every figure below comes from the schematic, simulated with ngspice 45, since the table predates the
-drawn tia (`doc/drawn_core.rst`). The table is the CI run of `signoff run signoff/temrix.toml` at
-revision caff8f1, in which every binding row was met and the verdict was SIGNOFF PASS. At each corner
-the trim code is the model's choice from block runs at that corner.
+The table is the run of `.ci/run` on a clean clone of revision f53c5ab, in which `signoff run` gave
+SIGNOFF PASS for both configurations and every binding row was met. Both tia channels were simulated
+from the drawn tia's merged extraction (capacitance only), and every other cell from its schematic with
+estimated wire loads, in ngspice 45. At each corner the trim code is the model's choice from block runs
+at that corner.
 
 | figure | limit | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
 |---|---|---|---|---|
-| conversion gain after trim, LO 868 MHz (dB) | 24 to 28 | 25.8 (code 4) | 25.7 (code 6) | 25.5 (code 1) |
-| conversion gain at code 4, untrimmed (dB) | 24 to 28 at tt | 25.8 | | |
-| model gain at the chosen code, and its error (dB) | error 0.8 | 26.1, 0.20 | 25.8, 0.14 | 25.8, 0.33 |
-| S11 at the tone, LO 868 MHz (dB) | -10 | -32.9 | -27.8 | -30.4 |
-| S11 at the tone, LO 915 MHz (dB) | -10 | -32.2 | -28.1 | -27.3 |
-| gain drop, -15 dBm blocker 50 MHz above / below the tone (dB) | 1 | 0.10 / 0.14 | 0.04 / 0.15 | 0.22 / 0.24 |
-| baseband -3 dB bandwidth (MHz) | above 8 | 11.8 | 10.2 | 13.8 |
-| pole of a single-pole fit (MHz) | below 20 | 12.3 | 10.3 | 15.2 |
-| image rejection (dB) | 25 | 42.2 | 62.4 | 45.4 |
-| active power (mW) | 20 at tt | 12.2 | 7.6 | 18.2 |
-| main inverter gm, n plus p (mS) | | 16.5 | 12.6 | 19.1 |
-| tia phase margin, worst of 32 cases (deg) | 45 | 97.5 | 96.0 | 99.0 |
-| power-down current (uA) | 5 at ff | | | 0.11 |
-| noise figure, estimate (dB) | 9 | 4.3 | 4.0 | 4.7 |
-| wake, common mode settled, worst of 16 runs (us) | 1.5 | 0.27 | | |
-| wake, differential settled, worst of 16 runs (us) | 1.5 | 0.22 | | |
-| wake, final differential output (mV) | 200 | 9.9 | | |
+| conversion gain after trim, LO 868 MHz (dB) | 24 to 28 | 25.7 (code 4) | 26.2 (code 7) | 25.8 (code 2) |
+| conversion gain at code 4, untrimmed (dB) | 24 to 28 at tt | 25.7 | | |
+| model gain at the chosen code, and its error (dB) | error 0.8 | 25.9, 0.20 | 26.4, 0.15 | 26.2, 0.36 |
+| S11 at the tone, LO 868 MHz (dB) | -10 | -31.5 | -18.8 | -28.0 |
+| S11 at the tone, LO 915 MHz (dB) | -10 | -33.1 | -20.6 | -33.7 |
+| gain drop, -15 dBm blocker 50 MHz above / below the tone (dB) | 1 | 0.08 / 0.17 | 0.09 / 0.08 | 0.23 / 0.25 |
+| the same drop against the source EMF (dB) | | 0.08 / 0.14 | 0.14 / 0.13 | 0.22 / 0.27 |
+| baseband -3 dB bandwidth (MHz) | above 8 | 11.8 | 9.0 | 13.4 |
+| pole of a single-pole fit (MHz) | below 20 | 12.3 | 9.1 | 14.6 |
+| image rejection (dB) | 25 | 41.4 | 59.0 | 45.0 |
+| active power (mW) | 20 at tt | 12.2 | 7.6 | 18.1 |
+| main inverter gm, n plus p (mS) | | 16.6 | 12.8 | 19.0 |
+| receiver tia loop phase margin, worst of 32 cases (deg) | 45 | 97.7 | 96.4 | 99.2 |
+| tia alone, loop phase margin, worst of 32 cases (deg) | 45 | 98.1 | 96.4 | 99.2 |
+| power-down current (uA) | 5 at ff | | | 0.10 |
+| noise figure, estimate (dB) | 9 | 4.2 | 3.9 | 4.6 |
+| wake, common mode settled, worst of 16 runs (us) | 1.5 | 0.26 | 0.18 | 0.33 |
+| wake, differential settled, worst of 16 runs (us) | 1.5 | 0.22 | 0.40 | 0.08 |
+| wake, final differential output, worst of 16 runs (mV) | 200 | 9.6 | 7.0 | 13.5 |
 
-The records of `make corners` and `make wake` at revision f9f665a (the same circuit, in
-`records/`) add what CI leaves out. Untrimmed at code 4 the gain is 25.8, 24.0 and 26.8 dB at
-tt_1v20_27, ss_1v14_m40 and ff_1v26_85, so the part meets the gain row before trim at every corner.
-Codes 0 and 7 span 23.6 to 27.6 dB at tt_1v20_27, and their bandwidth and pole stay within 9.1 to
-14.4 MHz and 9.1 to 15.9 MHz at all three corners. Three mismatch samples of the rx testbench at
-tt_1v20_27 gave 25.4 to 25.9 dB at code 4, image rejection of 34.4 dB or more, and a model error of
-0.63 dB at most. The wake record covers all three corners, both rails and eight mismatch samples each:
-the common mode settled within 0.34 us, the differential output within 0.39 us, and the final
-differential output stayed under 10.6 mV.
+The tia-alone row comes from `signoff run signoff/tia.toml`, on Magic's own extraction of the drawn
+tia. Each wake figure is the worst of 8 mismatch samples, both rails and four cases per run. The switch
+gates of the four LO phases agree within 2.7 mV on and 3.2 mV off at tt_1v20_27 and within 6.8 mV and
+5.3 mV at ff_1v26_85, after the gate bias has settled.
+
+The records in `records/` add what CI leaves out. `make corners` and `make crossed` ran at revision
+8338fc5, the same circuit as the table, with the tia from its merged extraction. Untrimmed at code 4
+the gain is 25.7, 23.8 and 26.7 dB at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, so the trim is needed at
+ss_1v14_m40. Codes 0 and 7 span 23.5 to 27.5 dB at tt_1v20_27, and their bandwidth and pole stay within
+9.0 to 14.4 MHz and 9.1 to 16.0 MHz at all three corners. Eight mismatch samples of the rx testbench at
+tt_1v20_27 gave 25.3 to 25.8 dB at code 4, a model error of 0.71 dB at most, an output offset of
+7.6 mV at most, and image rejection of 24.3 to 55.9 dB. The worst sample misses the quadrature row's
+25 dB, which is listed in `signoff/pending` (`doc/failure_quadrature_mismatch.rst`). With the -15 dBm
+blocker present at ff_1v26_85 the largest gate-to-source voltage of any thin-oxide device is 1.33 V,
+against the kit's 1.65 V rating. The mixer switches' gates reach 1.83 V above ground in the first LO
+periods after the bias has settled with the LO still, while their channels are on.
+
+`make crossed` ran the block runs, the stability and power-down testbenches at the crossings that the
+specification's ranges allow: ss at 1.14 V and 85 C, ff at 1.14 V and 85 C, ff at 1.26 V and -40 C, and
+rsil and MIM set against the transistors at ss_1v14_m40 and ff_1v26_85. Nothing failed. The model's
+chosen gain stays within 25.8 to 26.4 dB and its S11 at -17.0 dB or better, the loop margin within 96.4
+to 99.2 degrees, and the power-down current at 0.104 uA at most. The whole receiver at ss 1.14 V 85 C,
+where gm is lowest (10.9 mS), gave 26.0 dB, S11 of -17.2 dB, a bandwidth of 8.6 MHz and a blocker drop
+of 0.11 dB. At ff 1.26 V -40 C, where gm is highest (26.0 mS), it gave 26.1 dB and S11 of -32.2 dB.
+The `make wake` record is older, from revision f9f665a on the schematic with longer transients. CI now
+runs the same 48 wake cases at every corner.
+
+## Drawn tia
+
+The I-channel tia is drawn by `layout/tia.tcl` from the kit's device generators and occupies
+16268 um2 (tia.area_um2). The kit's KLayout decks find no DRC error, LVS matches the schematic, and
+Magic's extraction adds 1275 fF of wiring capacitance. The main, diode and cross-coupled inverters of
+the two sides are interdigitated in shared rows with dummy fingers at the ends, and the feedback legs
+of the two sides alternate in one array of rsil snakes between dummy snakes. `doc/drawn_core.rst`
+describes the floor plan, and `make layout_png` draws the picture below.
+
+![drawn tia](doc/tia_layout.png)
+
+Magic extracts one device per finger, and an rx run at ss_1v14_m40 took 2.07 times as long on that
+netlist as on the schematic. The receiver therefore simulates `build/extracted/tia_merged.spice`, in
+which `layout/merge_fingers.py` merges the 139 parallel fingers of signoff's extraction into 33 devices
+and keeps every capacitor. signoff matches it to the schematic again before it is used.
 
 ## Getting started
 
 ```
-make core    # the tia drawn by Magic, and the extraction of it that the receiver benches simulate
-make typ     # the whole receiver at tt_1v20_27, LO 868 MHz, -60 dBm tone 5 MHz above: gain and S11
-make test    # what CI runs: signoff run signoff/temrix.toml, then pytest
+make core     # the tia drawn by Magic, and the merged extraction that the receiver benches simulate
+make typ      # the whole receiver at tt_1v20_27, LO 868 MHz, -60 dBm tone 5 MHz above: gain and S11
+make test     # what CI runs: signoff run on every configuration in signoff/, then pytest
+make corners  # records: codes 0, 4 and 7 at each corner, eight mismatch samples, oxide stress
+make crossed  # records: block runs at the crossings of process, supply, temperature and passives
+make wake     # records: the wake testbench at every corner from both rails
 ```
 
-`make typ` netlists the schematics and runs the rx testbench at the typical corner, which takes about
-10 minutes on one core. `make corners` and `make wake` write their records to `records/` and take
-about 40 and 20 minutes on eight cores.
+`make typ` netlists the schematics, draws the tia and runs the rx testbench at the typical corner,
+which takes about 10 minutes on one core. `make corners` and `make crossed` write their records to
+`records/` and take about 55 and 35 minutes on eight cores. The crossings run in
+`crossed/temrix_crossed.toml`, which is kept outside `signoff/` so that CI does not run it.
 
 The project needs these tools, which the machine image provides:
 
@@ -80,7 +120,7 @@ The project needs these tools, which the machine image provides:
   signed off.
 - ngspice 45, with the kit's OSDI models.
 - xschem, which netlists the leaf cells.
-- Magic, netgen and KLayout, for the drawn tia.
+- Magic, netgen and KLayout, for the drawn tia and its checks.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with numpy and scipy, and pytest for the tests. `.ci/run` installs them with pip.
 
@@ -105,8 +145,8 @@ biased at vgb, about 0.68 of vdda, so that they swing from about 0.58 V to 1.6 V
 inputs and outputs sit near 0.5 V, at the trip point of the inverters. The main and common-mode
 inverters use 0.5 um channels, because at minimum length they have no headroom at ss_1v14_m40.
 
-The gain follows Rf. Codes 0 to 7 give Rf of 2.33 to 7.26 kohm at tt_1v20_27 (schematic, tia block run
-of the rx testbench). A higher code gives more gain. The model in `model/` picks the code nearest 26 dB
+The gain follows Rf. Codes 0 to 7 give Rf of 2.33 to 7.26 kohm at tt_1v20_27 (tia block run of the rx testbench on the
+merged extraction, the same as on the schematic). A higher code gives more gain. The model in `model/` picks the code nearest 26 dB
 that keeps S11 at -10 dB or better through the board network.
 
 When en is low, thick-oxide headers turn off every block, the divider is held in reset, lo2x is gated at
@@ -116,16 +156,20 @@ capacitors and the bias, but not the recharge of the board's DC blocks through t
 
 ## Verification
 
-CI runs `.ci/run`, which installs the Python packages, netlists the schematics, draws the tia, runs
-`signoff run signoff/temrix.toml` whole and then pytest, and prints `signoff/pending` and its wall time.
-The run quoted above took 1721 s on eight cores, 1703 s of it in the sign-off's specification check.
-The blocker testbench, 1050 ns of the whole receiver, is the longest single run.
-The sign-off's faults check plants three slips from `tests/faults/` in copies of the project
-and reruns the row that each one aims at, at each of that row's corners. In the mixer, the gate of the phase-2 switch M2P
-on g0 joins rfp to both baseband nodes in phase 0, which the noise row must catch. In sw_bias, the
-header's gate on en in place of en_b keeps the gate bias divider on in power-down, which the
-power-down current row must catch. In the tia's Magic script, the via between the loads' outp gate
-bar and the outp strap is left out, which the tia's LVS must catch.
+CI runs `.ci/run`, which installs the Python packages, netlists the schematics, draws and extracts the
+tia, runs `signoff run` whole on `signoff/temrix.toml` and `signoff/tia.toml` and then pytest, and prints
+`signoff/pending` and its wall time. The run quoted above took 4466 s on eight cores that were shared
+with the `make corners` and `make crossed` runs, 4200 s of it in the receiver's specification check. The
+blocker testbench, 1050 ns of the whole receiver, is the longest single run, and the wake testbench runs
+48 times (three corners, both rails, eight mismatch samples).
+
+The sign-off's faults check plants three slips from `tests/faults/` in copies of the project. In the
+mixer, the gate of the phase-2 switch M2P on g0 joins rfp to both baseband nodes in phase 0, which
+halves the switch resistance that the model takes from the mixer's block run, and the noise row fails
+with 27 to 30 dB at every corner. In sw_bias, the header's gate on en in place of en_b keeps the gate
+bias divider on in power-down, and the power-down row fails with 140 uA. In the tia's Magic script, a
+via between the load devices' outp gate bar and the outp strap is left out, and the tia's LVS fails.
+
 Rows not yet met and parts not yet built are listed in `signoff/pending`. The findings of the design
 review and the test that covers each are in `doc/design_review.rst`, and each design failure met so far
 has a note in `doc/`.
