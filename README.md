@@ -28,7 +28,8 @@ with each output and DC blocks of 33 pF, with inductor Q of 30 and capacitor Q o
 ## Results
 
 The table is the run of `.ci/run` on a clean clone of revision f53c5ab, in which `signoff run` gave
-SIGNOFF PASS for both configurations and every binding row was met. Both tia channels were simulated
+SIGNOFF PASS for both configurations and every binding row was met. The same run on a clean clone of
+905e46b, the same circuit, gave the same figures. Both tia channels were simulated
 from the drawn tia's merged extraction (capacitance only), and every other cell from its schematic with
 estimated wire loads, in ngspice 45. At each corner the trim code is the model's choice from block runs
 at that corner.
@@ -158,8 +159,9 @@ capacitors and the bias, but not the recharge of the board's DC blocks through t
 
 CI runs `.ci/run`, which installs the Python packages, netlists the schematics, draws and extracts the
 tia, runs `signoff run` whole on `signoff/temrix.toml` and `signoff/tia.toml` and then pytest, and prints
-`signoff/pending` and its wall time. The run quoted above took 4466 s on eight cores that were shared
-with the `make corners` and `make crossed` runs, 4200 s of it in the receiver's specification check. The
+`signoff/pending` and its wall time. The clean-clone run at 905e46b took 2570 s on eight cores, 2436 s
+of it in the receiver's specification check. The run at f53c5ab took 4466 s, because it shared the
+cores with the `make corners` and `make crossed` runs. The
 blocker testbench, 1050 ns of the whole receiver, is the longest single run, and the wake testbench runs
 48 times (three corners, both rails, eight mismatch samples).
 
