@@ -18,7 +18,12 @@ RECORD_VIEWS = the tia from its merged extraction, the other cells schematic
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
 
-.PHONY: typ test netlist tools core layout_png corners wake crossed clean
+CORNER ?= ss_1v14_m40
+# conditions other than the corner's own, such as AT="vdd=1.2 temp=27" for the test condition
+AT ?=
+TRIM_RECORD = records/trim_$(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT))))).txt
+
+.PHONY: typ test netlist tools core layout_png corners wake crossed trim clean
 
 typ: tools netlist core
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -75,6 +80,13 @@ wake: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
+
+# the tester's sweep of all eight codes on transistors; a failed run leaves no record
+trim: tools netlist core
+	@mkdir -p records build
+	{ echo "# written by make trim at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
+	  signoff sim $(CONFIG) trim --corner $(CORNER) $(foreach setting,$(AT),--at $(setting)); } 2>&1 | tee build/trim.txt
+	mv build/trim.txt $(TRIM_RECORD)
 
 # block runs at the crossings of process, supply, temperature and passives, outside CI
 crossed: tools netlist core

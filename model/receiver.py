@@ -175,7 +175,7 @@ def code_table(p):
 def choose_code(table, target_db=26.0):
     """Code whose gain is nearest target_db among those with S11 at -10 dB or better.
 
-    Rin is not gated. The design matches about 60 ohm per side through the board network, below the
+    The tester applies the same rule to its measured gain and S11. Rin is not gated. The design matches about 60 ohm per side through the board network, below the
     plan's window of 65 to 155 ohm, so the match itself is held instead. Of two codes equally near the
     target the lower one is taken.
     """
@@ -185,10 +185,10 @@ def choose_code(table, target_db=26.0):
     eligible, codes = [], []
     for row in table:
         try:
-            code, gain, rin, s11 = row["code"], float(row["gain_db"]), float(row["rin_ohm"]), float(row["s11_db"])
+            code, gain, s11 = row["code"], float(row["gain_db"]), float(row["s11_db"])
         except (KeyError, TypeError, ValueError) as error:
             raise ValueError(f"garbled code table row {row!r}") from error
-        if not all(math.isfinite(value) for value in (gain, rin, s11)):
+        if not all(math.isfinite(value) for value in (gain, s11)):
             raise ValueError(f"code table row {row!r} is not finite")
         codes.append(check_code(code))
         if s11 <= S11_LIMIT:
