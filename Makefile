@@ -86,6 +86,7 @@ trim: tools netlist core
 	@mkdir -p records build
 	{ echo "# written by make trim at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) trim --corner $(CORNER) $(foreach setting,$(AT),--at $(setting)); } 2>&1 | tee build/trim.txt
+	$(PYTHON) -m benches.records trim build/trim.txt | tee -a build/trim.txt
 	mv build/trim.txt $(TRIM_RECORD)
 
 # block runs at the crossings of process, supply, temperature and passives, outside CI

@@ -24,25 +24,15 @@ def main():
     measured = sweep(jobs)
     tester_code = model.choose_code(measured)
 
+    figures = {"tester_code": tester_code, "model_code": model_code}
     for row, predicted in zip(measured, table):
-        print(f"code {row['code']}: gain {row['gain_db']:.2f} dB, s11 {row['s11_db']:.1f} dB, "
-              f"bw {row['bw_mhz']:.1f} MHz, pole {row['pole_mhz']:.1f} MHz; "
-              f"model gain {predicted['gain_db']:.2f} dB, s11 {predicted['s11_db']:.1f} dB")
-    if tester_code == model_code:
-        print(f"the tester and the model both choose code {tester_code}")
-    else:
-        print(f"the tester chooses code {tester_code} and the model code {model_code}: "
-              f"{measured[tester_code]['gain_db']:.2f} dB against {measured[model_code]['gain_db']:.2f} dB")
-    simulate.report({
-        "tester_code": tester_code,
-        "model_code": model_code,
-        "tester_gain_db": measured[tester_code]["gain_db"],
-        "tester_s11_db": measured[tester_code]["s11_db"],
-        "model_code_gain_db": measured[model_code]["gain_db"],
-        "model_gain_db": table[model_code]["gain_db"],
-        "gain_code4_db": measured[4]["gain_db"],
-        "span_db": measured[-1]["gain_db"] - measured[0]["gain_db"],
-    })
+        code = row["code"]
+        figures |= {
+            f"gain_code{code}_db": row["gain_db"], f"s11_code{code}_db": row["s11_db"],
+            f"model_gain_code{code}_db": predicted["gain_db"], f"model_s11_code{code}_db": predicted["s11_db"],
+            f"bw_code{code}_mhz": row["bw_mhz"], f"pole_code{code}_mhz": row["pole_mhz"],
+        }
+    simulate.report(figures)
 
 
 if __name__ == "__main__":

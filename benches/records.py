@@ -1,0 +1,80 @@
+import re
+import sys
+from pathlib import Path
+
+from model import receiver
+
+LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
+FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+|nan|inf|-inf)$")
+
+
+def figures(text, bench):
+    """Figures of one bench from signoff sim's printed lines, by condition ('ss_1v14_m40 vdd=1.2 temp=27')."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or match["bench"] != bench or match["where"].endswith(" mismatch"):
+            continue
+        values = {}
+        for item in match["figures"].split(", "):
+            figure = FIGURE.match(item)
+            if not figure:
+                raise ValueError(f"garbled figure {item!r} in: {line.strip()}")
+            values[figure["name"]] = float(figure["value"])
+        if match["where"] in found:
+            raise ValueError(f"{bench} at {match['where']} is printed twice")
+        found[match["where"]] = values
+    if not found:
+        raise ValueError(f"no figures of the {bench} bench")
+    return found
+
+
+def code_rows(values):
+    """Per-code tester and model figures of one trim line, in code order."""
+    try:
+        return [{
+            "code": code,
+            "gain_db": values[f"gain_code{code}_db"], "s11_db": values[f"s11_code{code}_db"],
+            "model_gain_db": values[f"model_gain_code{code}_db"], "model_s11_db": values[f"model_s11_code{code}_db"],
+            "bw_mhz": values[f"bw_code{code}_mhz"], "pole_mhz": values[f"pole_code{code}_mhz"],
+        } for code in range(receiver.CODES)]
+    except KeyError as missing:
+        raise ValueError(f"the trim figures lack {missing}") from None
+
+
+def trim_table(where, values):
+    rows = code_rows(values)
+    tester, chosen = int(values["tester_code"]), int(values["model_code"])
+    if tester != receiver.choose_code(rows):
+        raise ValueError(f"{where}: the printed tester code {tester} is not the rule's choice")
+    lines = [
+        f"trim at {where}, whole receiver, LO 868 MHz, -60 dBm tone 5 MHz above",
+        "",
+        "| code | gain (dB) | S11 (dB) | model gain (dB) | model S11 (dB) | bandwidth (MHz) | pole (MHz) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        marks = [name for name, code in (("tester", tester), ("model", chosen)) if code == row["code"]]
+        label = f"{row['code']} ({', '.join(marks)})" if marks else str(row["code"])
+        lines.append(f"| {label} | {row['gain_db']:.2f} | {row['s11_db']:.1f} | {row['model_gain_db']:.2f} | "
+                     f"{row['model_s11_db']:.1f} | {row['bw_mhz']:.1f} | {row['pole_mhz']:.1f} |")
+    lines.append("")
+    if tester == chosen:
+        lines.append(f"The tester and the model both choose code {tester}: {rows[tester]['gain_db']:.2f} dB on transistors.")
+    else:
+        lines.append(f"The tester and the model choose differently: code {tester} gives {rows[tester]['gain_db']:.2f} dB "
+                     f"and the model's code {chosen} gives {rows[chosen]['gain_db']:.2f} dB on transistors.")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] != "trim":
+        print("usage: python3 -m benches.records trim RECORD", file=sys.stderr)
+        return 2
+    for where, values in figures(Path(argv[1]).read_text(), "trim").items():
+        print("\n".join(["", *trim_table(where, values)]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
