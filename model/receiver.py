@@ -77,6 +77,28 @@ def nominal(f_lo, **changes):
     return Params(**values)
 
 
+SCALARS = ("r_sw", "c_rf", "window", "c_bb_dm", "c_bb_cm", "gm", "g_o", "c_o", "c_in", "c_f")
+
+
+def figures(p):
+    """The parameters as printed figures in SI units, r_f and c_dac one per code."""
+    values = {name: getattr(p, name) for name in SCALARS}
+    for code in range(CODES):
+        values[f"r_f{code}"] = p.r_f[code]
+        values[f"c_dac{code}"] = p.c_dac[code]
+    return values
+
+
+def from_figures(values, f_lo):
+    """Params from figures as printed by figures(); a missing one raises."""
+    try:
+        return Params(f_lo=f_lo, **{name: values[name] for name in SCALARS},
+                      r_f=[values[f"r_f{code}"] for code in range(CODES)],
+                      c_dac=[values[f"c_dac{code}"] for code in range(CODES)])
+    except KeyError as missing:
+        raise ValueError(f"the model's figures lack {missing}") from None
+
+
 def check_code(code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
         raise ValueError(f"code must be an integer from 0 to {CODES - 1}, not {code!r}")

@@ -228,3 +228,15 @@ def test_noise_estimate_refuses_garbled_figures():
 
 def test_board_default_is_the_one_in_params():
     assert params().board == board.DEFAULT
+
+
+def test_parameters_survive_their_printed_figures():
+    p = receiver.nominal(868e6)
+    back = receiver.from_figures({name: float(f"{value:.6g}") for name, value in receiver.figures(p).items()}, 868e6)
+    assert back.r_f[7] == pytest.approx(p.r_f[7], rel=1e-5)
+    assert back.c_dac[0] == pytest.approx(p.c_dac[0], rel=1e-5)
+    assert receiver.code_table(back)[4]["gain_db"] == pytest.approx(receiver.code_table(p)[4]["gain_db"], abs=1e-3)
+    figures = receiver.figures(p)
+    del figures["c_dac3"]
+    with pytest.raises(ValueError, match="c_dac3"):
+        receiver.from_figures(figures, 868e6)
