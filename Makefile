@@ -21,7 +21,7 @@ SHELL = /bin/bash
 CORNER ?= ss_1v14_m40
 # conditions other than the corner's own, such as AT="vdd=1.2 temp=27" for the test condition
 AT ?=
-TRIM_RECORD = records/trim_$(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT))))).txt
+TRIM_TAG = $(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT)))))
 
 .PHONY: typ test netlist tools core layout_png corners wake crossed trim clean
 
@@ -81,13 +81,15 @@ wake: tools netlist core
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
 
-# the tester's sweep of all eight codes on transistors; a failed run leaves no record
+# the tester's sweep of all eight codes on transistors, one output folder per condition; a failed
+# run leaves no record
 trim: tools netlist core
 	@mkdir -p records build
 	{ echo "# written by make trim at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  signoff sim $(CONFIG) trim --corner $(CORNER) $(foreach setting,$(AT),--at $(setting)); } 2>&1 | tee build/trim.txt
-	$(PYTHON) -m benches.records trim build/trim.txt | tee -a build/trim.txt
-	mv build/trim.txt $(TRIM_RECORD)
+	  signoff sim $(CONFIG) trim --corner $(CORNER) $(foreach setting,$(AT),--at $(setting)) \
+	    --out build/signoff/trim_$(TRIM_TAG); } 2>&1 | tee build/trim_$(TRIM_TAG).txt
+	$(PYTHON) -m benches.records trim build/trim_$(TRIM_TAG).txt | tee -a build/trim_$(TRIM_TAG).txt
+	mv build/trim_$(TRIM_TAG).txt records/trim_$(TRIM_TAG).txt
 
 # block runs at the crossings of process, supply, temperature and passives, outside CI
 crossed: tools netlist core

@@ -1,0 +1,68 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from benches import records
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def trim_line(where, gains, s11=-20.0, tester=None, chosen=4):
+    values = {}
+    for code, gain in enumerate(gains):
+        values |= {f"gain_code{code}_db": gain, f"s11_code{code}_db": s11, f"model_gain_code{code}_db": gain + 0.2,
+                   f"model_s11_code{code}_db": s11, f"bw_code{code}_mhz": 10.0, f"pole_code{code}_mhz": 11.0}
+    if tester is None:
+        tester = min(range(len(gains)), key=lambda code: (abs(gains[code] - 26), code))
+    values = {"tester_code": tester, "model_code": chosen} | values
+    return f"trim {where}: " + ", ".join(f"{name}={value:.6g}" for name, value in values.items())
+
+
+GAINS = [23.1, 23.7, 24.3, 24.9, 25.5, 26.1, 26.7, 27.3]
+
+
+def test_figures_by_condition():
+    text = "\n".join(["# header", trim_line("ss_1v14_m40", GAINS), trim_line("ss_1v14_m40 vdd=1.2 temp=27", GAINS[::-1]),
+                      "rx tt_1v20_27: gain_db=25.7", "Not a sign-off."])
+    found = records.figures(text, "trim")
+    assert list(found) == ["ss_1v14_m40", "ss_1v14_m40 vdd=1.2 temp=27"]
+    assert found["ss_1v14_m40"]["gain_code7_db"] == 27.3
+    assert found["ss_1v14_m40 vdd=1.2 temp=27"]["gain_code7_db"] == 23.1
+    assert records.figures(text, "rx") == {"tt_1v20_27": {"gain_db": 25.7}}
+
+
+def test_figures_refuse_garbled_missing_and_repeated_lines():
+    with pytest.raises(ValueError, match="garbled"):
+        records.figures("trim tt_1v20_27: gain_code0_db=25.1, s11_code0_db", "trim")
+    with pytest.raises(ValueError, match="no figures"):
+        records.figures("rx tt_1v20_27: gain_db=25.7", "trim")
+    with pytest.raises(ValueError, match="twice"):
+        records.figures("trim tt: a=1\ntrim tt: a=2", "trim")
+
+
+def test_trim_table_marks_both_choices_and_says_when_they_differ():
+    values = records.figures(trim_line("ss_1v14_m40", GAINS, chosen=4), "trim")["ss_1v14_m40"]
+    lines = records.trim_table("ss_1v14_m40", values)
+    assert "| 5 (tester) | 26.10 |" in "\n".join(lines)
+    assert "| 4 (model) | 25.50 |" in "\n".join(lines)
+    assert lines[-1].startswith("The tester and the model choose differently: code 5 gives 26.10 dB")
+    same = records.trim_table("ss_1v14_m40", records.figures(trim_line("x", GAINS, chosen=5), "trim")["x"])
+    assert same[-1] == "The tester and the model both choose code 5: 26.10 dB on transistors."
+
+
+def test_trim_table_refuses_a_wrong_or_incomplete_line():
+    values = records.figures(trim_line("x", GAINS, tester=6), "trim")["x"]
+    with pytest.raises(ValueError, match="not the rule's choice"):
+        records.trim_table("x", values)
+    values = records.figures(trim_line("x", GAINS), "trim")["x"]
+    del values["s11_code3_db"]
+    with pytest.raises(ValueError, match="s11_code3_db"):
+        records.trim_table("x", values)
+
+
+def test_make_trim_refuses_a_corner_the_configuration_lacks():
+    done = subprocess.run(["make", "-s", "trim", "CORNER=nokit_1v20_27"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "there is no corner nokit_1v20_27" in done.stdout + done.stderr
+    assert not (ROOT / "records" / "trim_nokit_1v20_27.txt").exists()
