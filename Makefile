@@ -81,15 +81,17 @@ wake: tools netlist core
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
 
-# the tester's sweep of all eight codes on transistors, one output folder per condition; a failed
-# run leaves no record
+# the tester's sweep of all eight codes on transistors, one output folder per condition. signoff's
+# summary line shortens the figures, so the record is made from the run's own output, and a failed
+# run leaves no record.
 trim: tools netlist core
 	@mkdir -p records build
+	signoff sim $(CONFIG) trim --corner $(CORNER) $(foreach setting,$(AT),--at $(setting)) \
+	  --out build/signoff/trim_$(TRIM_TAG) 2>&1 | tee build/trim_$(TRIM_TAG).log
 	{ echo "# written by make trim at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  signoff sim $(CONFIG) trim --corner $(CORNER) $(foreach setting,$(AT),--at $(setting)) \
-	    --out build/signoff/trim_$(TRIM_TAG); } 2>&1 | tee build/trim_$(TRIM_TAG).txt
-	$(PYTHON) -m benches.records trim build/trim_$(TRIM_TAG).txt | tee -a build/trim_$(TRIM_TAG).txt
+	  $(PYTHON) -m benches.records trim build/signoff/trim_$(TRIM_TAG)/spec/trim; } > build/trim_$(TRIM_TAG).txt
 	mv build/trim_$(TRIM_TAG).txt records/trim_$(TRIM_TAG).txt
+	cat records/trim_$(TRIM_TAG).txt
 
 # block runs at the crossings of process, supply, temperature and passives, outside CI
 crossed: tools netlist core

@@ -6,6 +6,8 @@ from model import receiver
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+|nan|inf|-inf)$")
+PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>[-+0-9.eE]+|nan|inf|-inf)$")
+SETTING = re.compile(r"_([a-z]+)_(-?\d+(?:\.\d+)?)$")
 
 
 def figures(text, bench):
@@ -27,6 +29,46 @@ def figures(text, bench):
     if not found:
         raise ValueError(f"no figures of the {bench} bench")
     return found
+
+
+def printed(text, source):
+    """Figures that a bench printed as 'name = value', every line of them; anything else raises."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = PRINTED.match(line.strip())
+        if not match:
+            raise ValueError(f"{source}: unparsed line {line.strip()!r}")
+        values[match["name"]] = float(match["value"])
+    if not values:
+        raise ValueError(f"{source}: no figures")
+    return values
+
+
+def condition(folder_name):
+    """signoff's condition from a run folder's name: ss_1v14_m40_vdd_1.2_temp_27.0 is 'ss_1v14_m40 vdd=1.2 temp=27.0'."""
+    settings = []
+    while match := SETTING.search(folder_name):
+        settings.insert(0, f"{match[1]}={match[2]}")
+        folder_name = folder_name[:match.start()]
+    return " ".join([folder_name, *settings])
+
+
+def bench_runs(folder):
+    """Every run of a command bench under signoff's spec/BENCH folder, by condition, from its whole output.
+
+    signoff's own summary line shortens a long list of figures, so the record takes each run's log.
+    """
+    folder = Path(folder)
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise ValueError(f"no runs in {folder}")
+    return {condition(run.name): printed((run / "command.log").read_text(), run / "command.log") for run in runs}
+
+
+def line(bench, where, values):
+    return f"{bench} {where}: " + ", ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
 def code_rows(values):
@@ -69,10 +111,10 @@ def trim_table(where, values):
 
 def main(argv):
     if len(argv) != 2 or argv[0] != "trim":
-        print("usage: python3 -m benches.records trim RECORD", file=sys.stderr)
+        print("usage: python3 -m benches.records trim SPEC_FOLDER/trim", file=sys.stderr)
         return 2
-    for where, values in figures(Path(argv[1]).read_text(), "trim").items():
-        print("\n".join(["", *trim_table(where, values)]))
+    for where, values in bench_runs(argv[1]).items():
+        print("\n".join([line("trim", where, values), "", *trim_table(where, values), ""]))
     return 0
 
 

@@ -66,3 +66,34 @@ def test_make_trim_refuses_a_corner_the_configuration_lacks():
     assert done.returncode != 0
     assert "there is no corner nokit_1v20_27" in done.stdout + done.stderr
     assert not (ROOT / "records" / "trim_nokit_1v20_27.txt").exists()
+
+
+def test_condition_from_run_folder_names():
+    assert records.condition("tt_1v20_27") == "tt_1v20_27"
+    assert records.condition("ss_1v14_m40_vdd_1.2_temp_27.0") == "ss_1v14_m40 vdd=1.2 temp=27.0"
+    assert records.condition("ff_1v26_85_temp_-40") == "ff_1v26_85 temp=-40"
+
+
+def test_bench_runs_read_each_run_log_whole(tmp_path):
+    for name, gain in (("ss_1v14_m40", 26.24), ("ss_1v14_m40_vdd_1.2_temp_27.0", 27.1)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"tester_code = 7\ngain_code7_db = {gain}\n\n")
+    runs = records.bench_runs(tmp_path)
+    assert runs == {"ss_1v14_m40": {"tester_code": 7.0, "gain_code7_db": 26.24},
+                    "ss_1v14_m40 vdd=1.2 temp=27.0": {"tester_code": 7.0, "gain_code7_db": 27.1}}
+    back = records.figures(records.line("trim", "ss_1v14_m40", runs["ss_1v14_m40"]), "trim")
+    assert back == {"ss_1v14_m40": runs["ss_1v14_m40"]}
+
+
+def test_bench_runs_refuse_a_missing_or_garbled_log(tmp_path):
+    with pytest.raises(ValueError, match="no runs"):
+        records.bench_runs(tmp_path)
+    (tmp_path / "tt_1v20_27").mkdir()
+    with pytest.raises(FileNotFoundError):
+        records.bench_runs(tmp_path)
+    (tmp_path / "tt_1v20_27" / "command.log").write_text("tester_code = 4\nTraceback (most recent call last):\n")
+    with pytest.raises(ValueError, match="unparsed line"):
+        records.bench_runs(tmp_path)
+    (tmp_path / "tt_1v20_27" / "command.log").write_text("")
+    with pytest.raises(ValueError, match="no figures"):
+        records.bench_runs(tmp_path)

@@ -172,6 +172,11 @@ with 27 to 30 dB at every corner. In sw_bias, the header's gate on en in place o
 bias divider on in power-down, and the power-down row fails with 140 uA. In the tia's Magic script, a
 via between the load devices' outp gate bar and the outp strap is left out, and the tia's LVS fails.
 
+The receiver contains no synthesized logic. Every control (en and the three trim bits) is a pin, and
+the divider and phase gates of the LO path are transistor-level cells that the receiver benches simulate
+with everything else. The specification's logic rows (a self-checking bench, the reset test in Icarus,
+the kit's OpenROAD flow and its slack) and its logic fault therefore do not apply to this design.
+
 Rows not yet met and parts not yet built are listed in `signoff/pending`. The findings of the design
 review and the test that covers each are in `doc/design_review.rst`, and each design failure met so far
 has a note in `doc/`.
