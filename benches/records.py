@@ -90,7 +90,7 @@ def trim_table(where, values):
     if tester != receiver.choose_code(rows):
         raise ValueError(f"{where}: the printed tester code {tester} is not the rule's choice")
     lines = [
-        f"trim at {where}, whole receiver, LO 868 MHz, -60 dBm tone 5 MHz above",
+        f"Every code at {where}, whole receiver, LO 868 MHz, -60 dBm tone 5 MHz above",
         "",
         "| code | gain (dB) | S11 (dB) | model gain (dB) | model S11 (dB) | bandwidth (MHz) | pole (MHz) |",
         "|---|---|---|---|---|---|---|",
