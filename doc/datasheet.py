@@ -1,0 +1,770 @@
+import argparse
+import csv
+import hashlib
+import json
+import math
+import re
+import statistics
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import matplotlib
+import matplotlib.pyplot as plt
+
+from benches import receiver, records, wake_post
+from measure import rf, tones, waves
+from model import board as boards
+from model import receiver as model
+
+matplotlib.use("Agg")
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = "doc/datasheet.py (make datasheet)"
+LIMITS = ("signoff/temrix.limits.toml", "signoff/tia.limits.toml")
+TYPICAL = "tt_1v20_27"
+TRIM_RECORDS = ("tt_1v20_27", "ss_1v14_m40", "ff_1v26_85",
+                "ss_1v14_m40_at_vdd1.2_temp27", "ff_1v26_85_at_vdd1.2_temp27")
+MAX_PLOT_BYTES = 100_000
+WIDTH = 100
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+TITLE = re.compile(r"^\* temrix_rx at lo (?P<lo>[0-9.]+) MHz, code (?P<code>[0-7])$")
+HEADER = re.compile(r"^# written by (?P<command>make \w+) at (?P<revision>[0-9a-f]{7,40}), (?P<views>.+)$")
+WAKE_FOLDER = re.compile(r"^(?P<corner>\w+?)_force_(?P<force>[01])(?:\.0)?(?:_sample_(?P<sample>\d+))?$")
+EXTRACTED = re.compile(r"^\* (?P<cell>\w+), extracted by (?P<by>.+)$")
+SUBCKT = re.compile(r"^\.subckt (?P<cell>\w+)\b", re.IGNORECASE)
+COLOURS = {"tt_1v20_27": "tab:green", "ss_1v14_m40": "tab:blue", "ff_1v26_85": "tab:red"}
+
+
+class InputError(Exception):
+    pass
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read {what} {path}: {error}") from None
+
+
+# limits and values
+
+def limit_rows(paths):
+    rows, corners = [], []
+    for path in paths:
+        try:
+            table = tomllib.loads(read_text(path, "limits file"))
+        except tomllib.TOMLDecodeError as error:
+            raise InputError(f"{path} is not TOML: {error}") from None
+        corners += [corner["name"] for corner in table.get("corner", []) if corner["name"] not in corners]
+        for spec in table.get("spec", []):
+            if "name" not in spec or "figure" not in spec or not ("min" in spec or "max" in spec):
+                raise InputError(f"{path}: row {spec!r} lacks a name, figure or limit")
+            rows.append({**spec, "source": str(path)})
+    if not rows:
+        raise InputError(f"no rows in {', '.join(map(str, paths))}")
+    return rows, corners
+
+
+def read_values(path):
+    """Values of a sign-off's spec/values.csv by row, each (where, value, unit, netlist)."""
+    text = read_text(path, "sign-off values")
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != COLUMNS:
+        raise InputError(f"{path}: header is {lines[0] if lines else 'missing'}, not {','.join(COLUMNS)}")
+    found = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(COLUMNS):
+            raise InputError(f"{path} line {number}: {len(fields)} fields, not {len(COLUMNS)}")
+        row, where, value, unit, netlist = fields
+        if not row or not where.strip():
+            raise InputError(f"{path} line {number}: no row or no corner")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise InputError(f"{path} line {number}: value {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise InputError(f"{path} line {number}: value {value} is not finite")
+        found.setdefault(row, []).append((where, number_value, unit, netlist))
+    if not found:
+        raise InputError(f"{path} holds no values")
+    return found
+
+
+def merged_values(*paths):
+    merged = {}
+    for path in paths:
+        values = read_values(path)
+        if repeated := sorted(set(values) & set(merged)):
+            raise InputError(f"{path} repeats the rows {', '.join(repeated)}")
+        merged |= values
+    return merged
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    return f"at most {high:g}"
+
+
+def summary(spec, entries, typical=TYPICAL):
+    """Least, typical and greatest value of one row over its corners and samples.
+
+    The typical value is the value at the typical corner, or the median where a row holds several
+    there (mismatch samples and conditions).
+    """
+    if not entries:
+        raise InputError(f"row {spec['name']} has no values")
+    for where, _, unit, _ in entries:
+        if unit != spec.get("unit", unit):
+            raise InputError(f"row {spec['name']} at {where} is in {unit}, not {spec['unit']}")
+    values = [value for _, value, _, _ in entries]
+    at_typical = [value for where, value, _, _ in entries if where.split()[0] == typical]
+    return {
+        "least": min(values),
+        "greatest": max(values),
+        "typical": statistics.median(at_typical) if at_typical else None,
+        "count": len(values),
+        "typical_count": len(at_typical),
+        "corners": sorted({where.split()[0] for where, _, _, _ in entries}),
+    }
+
+
+def number(value):
+    return "" if value is None else f"{value:.3g}"
+
+
+# records
+
+def record_header(text, path):
+    first = text.splitlines()[0] if text.strip() else ""
+    match = HEADER.match(first)
+    if not match:
+        raise InputError(f"{path}: first line {first!r} does not say which command and revision wrote it")
+    return match.groupdict()
+
+
+def trim_record(path):
+    text = read_text(path, "trim record")
+    header = record_header(text, path)
+    try:
+        found = records.figures(text, "trim")
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    if len(found) != 1:
+        raise InputError(f"{path}: holds {len(found)} trim conditions, not one")
+    (where, values), = found.items()
+    try:
+        rows = records.code_rows(values)
+        tester, chosen = int(values["tester_code"]), int(values["model_code"])
+        rule = model.choose_code(rows)
+    except (KeyError, ValueError) as error:
+        raise InputError(f"{path}: {error}") from None
+    if tester != rule:
+        raise InputError(f"{path}: the tester code {tester} is not the trim rule's choice ({rule})")
+    return {"where": where, "rows": rows, "tester": tester, "model": chosen, **header}
+
+
+def noise_record(path, corners):
+    """Noise figure estimate against code at each corner from the model's record."""
+    text = read_text(path, "model record")
+    header = record_header(text, path)
+    benches = {match["bench"] for match in map(records.LINE.match, text.splitlines())
+               if match and "nf_code0_db=" in match["figures"]}
+    if len(benches) != 1:
+        raise InputError(f"{path}: {len(benches)} kinds of line carry nf_code0_db, not one")
+    try:
+        found = records.figures(text, benches.pop())
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    noise = {}
+    for where, values in found.items():
+        if "nf_code0_db" not in values:
+            continue
+        try:
+            noise[where] = [values[f"nf_code{code}_db"] for code in range(model.CODES)]
+        except KeyError as missing:
+            raise InputError(f"{path}: {where} lacks {missing}") from None
+    missing = [corner for corner in corners if corner not in noise]
+    if missing:
+        raise InputError(f"{path}: no noise figures at {', '.join(missing)}")
+    return {"noise": {corner: noise[corner] for corner in corners}, **header}
+
+
+# sign-off runs
+
+def run_folders(signoff, bench):
+    folder = Path(signoff) / "spec" / bench
+    runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise InputError(f"no run folders of the {bench} bench under {folder}")
+    return runs
+
+
+def cell_views(folder):
+    """Cells of one run by view, from the cells file that signoff wrote for it."""
+    text = read_text(Path(folder) / "cells.spice", "cells of the run")
+    extracted, cells = {}, []
+    for line in text.splitlines():
+        if match := EXTRACTED.match(line):
+            extracted[match["cell"]] = match["by"]
+        elif match := SUBCKT.match(line):
+            cells.append(match["cell"])
+    if not cells:
+        raise InputError(f"{folder}/cells.spice defines no cells")
+    return {cell: extracted.get(cell, "schematic") for cell in cells}
+
+
+def project_extractions(config=ROOT / "signoff" / "temrix.toml"):
+    try:
+        table = tomllib.loads(read_text(config, "configuration"))
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{config} is not TOML: {error}") from None
+    return {cell["name"]: cell["extracted"] for cell in table.get("cell", []) if "extracted" in cell}
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def views_text(views):
+    parts = []
+    for cell, view in views.items():
+        if view == "Magic":
+            parts.append(f"the {cell} from Magic's extraction of its layout")
+        elif view == "the project":
+            path = project_extractions().get(cell)
+            if not path:
+                raise InputError(f"the {cell} was extracted by the project, but signoff/temrix.toml names no file")
+            parts.append(f"the {cell} from the extraction in {path}")
+        elif view != "schematic":
+            raise InputError(f"the {cell} was extracted by {view}, which the datasheet cannot name")
+    schematic = [cell for cell, view in views.items() if view == "schematic"]
+    if schematic:
+        parts.append(f"{listed(schematic)} from {'its schematic' if len(schematic) == 1 else 'their schematics'}")
+    return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
+
+
+def revision():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise InputError(f"cannot read the project's revision: {error}") from None
+    return f"{head} with local changes" if changes else head
+
+
+def signoff_name(signoff):
+    """The sign-off run as the datasheet names it.
+
+    A folder of signoff run must hold a report whose input hashes match the project's files, so that
+    the revision named is the one that was signed off. A folder of signoff sim has no report.
+    """
+    report = Path(signoff) / "report.json"
+    if not report.is_file():
+        if not (Path(signoff) / "spec").is_dir():
+            raise InputError(f"{signoff} holds neither a sign-off report nor a spec folder")
+        return f"the signoff sim run in {signoff} (not a sign-off)"
+    try:
+        found = json.loads(read_text(report, "sign-off report"))
+    except json.JSONDecodeError as error:
+        raise InputError(f"{report} is not JSON: {error}") from None
+    verdict, inputs = found.get("verdict"), found.get("inputs")
+    if not verdict or not isinstance(inputs, dict) or not inputs:
+        raise InputError(f"{report} gives no verdict or no inputs")
+    for name, digest in inputs.items():
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            raise InputError(f"{report} was made from another {name}; run the sign-off again")
+    return f"the sign-off of revision {revision()} (signoff run in {signoff}, verdict {verdict})"
+
+
+def receiver_sweep(folder):
+    """S11 and gain at the tone and every pilot of one receiver run, refitted from its transient."""
+    folder = Path(folder)
+    deck = read_text(folder / "receiver.sp", "receiver deck")
+    title = TITLE.match(deck.splitlines()[0])
+    if not title:
+        raise InputError(f"{folder}/receiver.sp: title {deck.splitlines()[0]!r} gives no LO and code")
+    f_lo = float(title["lo"]) * 1e6
+    try:
+        t, wave = waves.read_wrdata(folder / "receiver.txt", receiver.NAMES)
+        window = (receiver.SETTLE, receiver.SETTLE + receiver.WINDOW)
+        rf_freqs = [f_lo + offset for offset in receiver.OFFSETS]
+        port = tones.fit(t, wave["v(port)"], rf_freqs, window)
+        current = tones.fit(t, wave["i(vport)"], rf_freqs, window)
+        output = tones.fit(t, wave["v(bbip)"] - wave["v(bbin)"], receiver.OFFSETS, window)
+        emf = receiver.emf_amplitude(receiver.TONE_DBM)
+        sweep = {
+            "offset_mhz": [offset / 1e6 for offset in receiver.OFFSETS],
+            "s11_db": [rf.s11_db(port[f_lo + offset], current[f_lo + offset]) for offset in receiver.OFFSETS],
+            "port_gain_db": [rf.gain_db(output[offset], port[f_lo + offset]) for offset in receiver.OFFSETS],
+            "emf_gain_db": [rf.gain_db(output[offset], emf) for offset in receiver.OFFSETS],
+        }
+    except ValueError as error:
+        raise InputError(f"{folder}: {error}") from None
+    return {"f_lo": f_lo, "code": int(title["code"]), **sweep}
+
+
+def receiver_runs(signoff, bench, corners):
+    runs = {folder.name: folder for folder in run_folders(signoff, bench)}
+    missing = [corner for corner in corners if corner not in runs]
+    if missing:
+        raise InputError(f"the {bench} bench has no run at {', '.join(missing)} under {signoff}")
+    return {corner: {**receiver_sweep(runs[corner]), "views": cell_views(runs[corner])} for corner in corners}
+
+
+def wake_runs(signoff, corners):
+    """Outputs of every wake run, both pairs, from the same-rail and opposite-rail transients."""
+    found = []
+    for folder in run_folders(signoff, "wake"):
+        match = WAKE_FOLDER.match(folder.name)
+        if not match:
+            raise InputError(f"wake run folder {folder.name} names no corner and force")
+        try:
+            t_same, same = waves.read_wrdata(folder / "wake_same.txt", wake_post.OUTPUTS)
+            t_opposite, opposite = waves.read_wrdata(folder / "wake_opposite.txt", wake_post.OUTPUTS)
+        except ValueError as error:
+            raise InputError(str(error)) from None
+        found.append({"corner": match["corner"], "force": int(match["force"]), "sample": match["sample"],
+                      "same": (t_same, same), "opposite": (t_opposite, opposite), "views": cell_views(folder)})
+    for corner in corners:
+        for force in (0, 1):
+            if not any(run["corner"] == corner and run["force"] == force for run in found):
+                raise InputError(f"no wake run at {corner} with the outputs forced to {('vss', 'vdd')[force]}")
+    return found
+
+
+def tia_area(signoff):
+    """Area of the drawn tia from its sign-off's report."""
+    report = Path(signoff) / "report.json"
+    try:
+        figures = json.loads(read_text(report, "tia sign-off report")).get("figures", {})
+    except json.JSONDecodeError as error:
+        raise InputError(f"{report} is not JSON: {error}") from None
+    area = figures.get("tia.area_um2") if isinstance(figures, dict) else None
+    if not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise InputError(f"{report} gives no area of the tia (tia.area_um2)")
+    return float(area)
+
+
+# plots
+
+def saved(figure, path, description):
+    figure.savefig(path, dpi=90, metadata={"Software": GENERATOR, "Description": description})
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size > MAX_PLOT_BYTES:
+        raise InputError(f"{path} is {size} bytes, above {MAX_PLOT_BYTES}")
+    return Path(path).name
+
+
+def trim_plot(trims, path):
+    figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    gain_axis.axhspan(24, 28, color="0.9", label="24 to 28 dB")
+    s11_axis.axhline(model.S11_LIMIT, color="0.5", linestyle=":")
+    for trim, colour in zip(trims, plt.cm.tab10.colors):
+        codes = [row["code"] for row in trim["rows"]]
+        gain_axis.plot(codes, [row["gain_db"] for row in trim["rows"]], "o-", color=colour, label=trim["where"])
+        gain_axis.plot(codes, [row["model_gain_db"] for row in trim["rows"]], "x", color=colour)
+        chosen = trim["rows"][trim["tester"]]
+        gain_axis.plot(chosen["code"], chosen["gain_db"], "o", markersize=12, markerfacecolor="none", color=colour)
+        s11_axis.plot(codes, [row["s11_db"] for row in trim["rows"]], "o-", color=colour)
+    gain_axis.set_ylabel("conversion gain (dB)")
+    gain_axis.legend(fontsize=7, loc="upper left")
+    s11_axis.set_ylabel("S11 at the tone (dB)")
+    s11_axis.set_xlabel("trim code")
+    s11_axis.set_xticks(range(model.CODES))
+    for axis in (gain_axis, s11_axis):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    return saved(figure, path, "gain and S11 against trim code from the make trim records")
+
+
+def s11_plot(runs, path):
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for bench, style in (("rx", "o-"), ("rx915", "s--")):
+        for corner, run in runs[bench].items():
+            axis.plot(run["offset_mhz"], run["s11_db"], style, color=COLOURS.get(corner), markersize=4,
+                      label=f"LO {run['f_lo'] / 1e6:g} MHz, {corner}, code {run['code']}")
+    axis.axhline(model.S11_LIMIT, color="0.5", linestyle=":")
+    axis.axvline(receiver.F_TONE / 1e6, color="0.7", linewidth=0.8)
+    axis.set_xlabel("RF offset above the LO (MHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    return saved(figure, path, "S11 from the rx and rx915 transients of the sign-off")
+
+
+def baseband_plot(runs, path):
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for corner, run in runs["rx"].items():
+        colour = COLOURS.get(corner)
+        axis.plot(run["offset_mhz"], run["port_gain_db"], "o-", color=colour, markersize=4,
+                  label=f"{corner}, code {run['code']}, to the port")
+        axis.plot(run["offset_mhz"], run["emf_gain_db"], "s--", color=colour, markersize=4,
+                  label=f"{corner}, code {run['code']}, to the source EMF")
+    axis.set_xlabel("baseband frequency (MHz)")
+    axis.set_ylabel("I output over input (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    return saved(figure, path, "baseband response from the rx transients of the sign-off")
+
+
+def wake_plot(runs, path):
+    figure, (common_axis, differential_axis) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    for run in runs:
+        colour = COLOURS.get(run["corner"])
+        style = "-" if run["force"] == 0 else "--"
+        t, same = run["same"]
+        t_opposite, opposite = run["opposite"]
+        for plus, minus in (("v(bbip)", "v(bbin)"), ("v(bbqp)", "v(bbqn)")):
+            common_axis.plot((t - wake_post.RELEASE) * 1e6, (same[plus] + same[minus]) / 2, style, color=colour,
+                             linewidth=0.6)
+            differential_axis.plot((t_opposite - wake_post.RELEASE) * 1e6, opposite[plus] - opposite[minus], style,
+                                   color=colour, linewidth=0.6)
+    for corner, colour in COLOURS.items():
+        for force, style in ((0, "-"), (1, "--")):
+            if any(run["corner"] == corner and run["force"] == force for run in runs):
+                common_axis.plot([], [], style, color=colour, label=f"{corner}, from {('vss', 'vdd')[force]}")
+    for axis in (common_axis, differential_axis):
+        axis.axvline(1.5, color="0.5", linestyle=":")
+        axis.grid(alpha=0.3)
+    common_axis.set_ylabel("common mode, same rail (V)")
+    differential_axis.set_ylabel("differential, opposite rails (V)")
+    differential_axis.set_xlabel("time after en rises (us)")
+    common_axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    return saved(figure, path, "wake transients of the sign-off's wake runs")
+
+
+def noise_plot(noise, limits, path):
+    figure, axis = plt.subplots(figsize=(7, 3.4))
+    for corner, values in noise.items():
+        axis.plot(range(model.CODES), values, "o-", color=COLOURS.get(corner), markersize=4, label=corner)
+    for spec in limits:
+        if spec["figure"] == "noise.nf_db":
+            axis.axhline(spec["max"], color="0.5", linestyle=":" if spec.get("stretch") else "-", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("noise figure estimate (dB)")
+    axis.set_xticks(range(model.CODES))
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    return saved(figure, path, "noise figure estimate from the model record")
+
+
+# document
+
+PINS = [
+    ("rfp, rfn", "in", "differential RF from the board network, biased through the switches at the baseband "
+                       "common mode"),
+    ("lo2x", "in", "CMOS clock at twice the LO frequency (1736 MHz for 868 MHz, 1830 MHz for 915 MHz)"),
+    ("en", "in", "high enables the receiver, low powers it down"),
+    ("trim0, trim1, trim2", "in", "feedback DAC code, trim2 the most significant bit, code 4 untrimmed"),
+    ("bbip, bbin, bbqp, bbqn", "out", "differential I and Q baseband outputs, each specified with 0.5 pF of load"),
+    ("vdda", "supply", "1.2 V for the tia blocks and the gate bias vgb"),
+    ("vddlo", "supply", "1.2 V for the LO path"),
+    ("vss", "ground", "substrate and ground"),
+]
+
+
+def macro_ports():
+    text = read_text(ROOT / "spice" / "temrix_rx.spice", "top level")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "temrix_rx":
+            return words[2:]
+    raise InputError("spice/temrix_rx.spice defines no temrix_rx")
+
+
+def check_pins():
+    listed = [pin for names, _, _ in PINS for pin in names.split(", ")]
+    ports = macro_ports()
+    if sorted(listed) != sorted(ports):
+        raise InputError(f"the pin table ({' '.join(listed)}) differs from temrix_rx ({' '.join(ports)})")
+
+
+def check_board():
+    deck = read_text(ROOT / "benches" / "board.spice", "board deck")
+    if deck != boards.DEFAULT.spice(model.BOARD_COMMAND):
+        raise InputError("benches/board.spice is not the model's default board; rerun python3 -m model.receiver board")
+    return boards.DEFAULT
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        for index, cell in enumerate(row):
+            lines.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
+    return lines + [""]
+
+
+def heading(text, underline):
+    return [text, underline * len(text), ""]
+
+
+def paragraph(*sentences):
+    return [textwrap.fill(" ".join(sentences), WIDTH), ""]
+
+
+def figure(name, caption):
+    return [f".. figure:: {name}", "", textwrap.fill(caption, WIDTH, initial_indent="   ", subsequent_indent="   "), ""]
+
+
+def bench_views(signoff, benches):
+    """Sentences naming the views each bench simulated, from one run folder of each."""
+    groups = {}
+    for bench in benches:
+        views = cell_views(run_folders(signoff, bench)[0])
+        groups.setdefault(views_text(views), []).append(bench)
+    return [f"The {listed(names)} "
+            f"{'benches simulate' if len(names) > 1 else 'bench simulates'} {text}."
+            for text, names in groups.items()]
+
+
+def results_rows(limits, values, corners):
+    rows, notes = [], []
+    for spec in limits:
+        entries = values.get(spec["name"])
+        if not entries:
+            raise InputError(f"row {spec['name']} ({spec['source']}) has no value in the sign-off")
+        found = summary(spec, entries)
+        missing = [corner for corner in spec.get("corners", corners) if corner not in found["corners"]]
+        if missing:
+            raise InputError(f"row {spec['name']} has no value at {', '.join(missing)}")
+        typical = number(found["typical"])
+        if found["typical_count"] > 1:
+            typical += f" (median of {found['typical_count']})"
+            notes.append(spec["name"])
+        name = f"{spec['name']} (stretch)" if spec.get("stretch") else spec["name"]
+        rows.append([name, spec["figure"], limit_text(spec), number(found["least"]), typical,
+                     number(found["greatest"]), spec.get("unit", ""), str(found["count"])])
+    return rows, notes
+
+
+def document(inputs, plots):
+    limits, corners = inputs["limits"], inputs["corners"]
+    board = inputs["board"]
+    signoff_run = inputs["signoff_name"]
+    rx_views = views_text(inputs["runs"]["rx"][TYPICAL]["views"])
+    note = (f"Generated by {GENERATOR} from the records in {inputs['records']} and the sign-off in "
+            f"{inputs['signoff']}. Edit the generator, not this file.")
+    lines = [textwrap.fill(note, WIDTH, initial_indent=".. ", subsequent_indent="   "), ""]
+
+    lines += heading("Temrix receiver front end", "=")
+    lines += paragraph(
+        "Temrix is a four-phase passive-mixer-first receiver front end for the 868 MHz and 915 MHz bands,",
+        "built as a hard macro in IHP SG13G2. No LNA precedes the mixer.",
+        "The RF pins drive four pairs of NMOS switches, and the impedance they present is set by the two",
+        "inverter-based transimpedance amplifiers (tia) behind them, so the feedback resistors of the tia set",
+        "both the input match and the conversion gain.",
+        "A 3-bit feedback-resistor DAC, programmed once at production test, holds the conversion gain at",
+        "26 dB within 2 dB. The macro powers down while en is low and receives again 1.5 us after en rises.")
+    lines += paragraph(
+        "The LO path divides lo2x by two into four 25% phases and drives each switch pair through a coupling",
+        "capacitor, with the gate DC level set by the bias vgb at about 0.68 of vdda.",
+        "Each baseband node is connected to rfp in one phase and to rfn in the opposite one.",
+        "Baseband capacitors across each tia input pair set the dominant baseband pole, and the tia common mode",
+        "is held by diode-connected and cross-coupled inverters.")
+
+    lines += heading("Pins", "-")
+    lines += table(["Pin", "Direction", "Description"], [list(pin) for pin in PINS], widths=[20, 12, 68])
+
+    lines += heading("Operating modes", "-")
+    lines += table(["Mode", "en", "lo2x", "State"], [
+        ["receive", "high", "running", "every block on, outputs near 0.5 V common mode"],
+        ["power-down", "low", "running or static", "headers off, divider in reset, lo2x gated at its first "
+                                                   "stage, vgb pulled to vss"],
+        ["wake", "rising", "static or running", "tia outputs settle to their operating point"],
+    ], widths=[15, 10, 20, 55])
+    lines += paragraph(
+        "In receive mode the trim pins must be held at the code chosen at test.",
+        "The conversion gain is the amplitude of the differential I output at 5 MHz over the amplitude of the",
+        "port voltage at the tone, with the board network below between a 50 ohm port and the RF pins.")
+    lines += paragraph(
+        "In power-down, thick-oxide headers disconnect every block from its supply, so a running LO draws no",
+        "current inside the macro. With the LO held static every switch gate settles to vgb, and no switch",
+        "pair stays on.")
+    lines += paragraph(
+        "The wake figures are measured with lo2x held static and with the tia outputs forced to either rail",
+        "until en rises. Settling counts from en to the last exit of the output common mode or the",
+        "differential output from a 20 mV band around its final value.",
+        "A wake with the LO running, which also recharges the DC blocks of the board through the switches,",
+        "has not been simulated and is listed in signoff/pending.")
+
+    lines += heading("Board network", "-")
+    lines += paragraph(
+        "The network between the 50 ohm port and rfp and rfn must be placed on the board.",
+        "It is a lumped lattice balun with a series inductor on each output and a DC block into each RF pin.",
+        "The lattice inductors run from the port to the p side and from ground to the n side, and the lattice",
+        "capacitors from the port to the n side and from ground to the p side.",
+        f"Every receiver testbench contains this network, with the losses of inductors of Q {board.q_inductor:g}",
+        f"and capacitors of Q {board.q_capacitor:g} at {boards.F_Q / 1e6:g} MHz as series resistors.")
+    lines += table(["Element", "Value", "Count"], [
+        ["lattice inductor", f"{board.l_lattice * 1e9:g} nH", "2"],
+        ["lattice capacitor", f"{board.c_lattice * 1e12:g} pF", "2"],
+        ["series inductor", f"{board.l_series * 1e9:g} nH", "2"],
+        ["DC block", f"{board.c_block * 1e12:g} pF", "2"],
+    ], widths=[40, 30, 30])
+    lines += paragraph(
+        "The DC blocks must not exceed 100 pF, because they recharge through the mixer after a wake.")
+
+    lines += heading("Results", "-")
+    rows, medians = results_rows(limits, inputs["values"], corners)
+    lines += paragraph(
+        f"Every value below comes from {signoff_run}, over the corners {listed(corners)}.",
+        *bench_views(inputs["signoff"], sorted({spec["figure"].split(".")[0] for spec in limits
+                                                 if Path(spec["source"]).name == Path(LIMITS[0]).name})),
+        f"The tia_stability row comes from {inputs['tia_name']}, which simulates",
+        f"{views_text(inputs['tia_views'])}.")
+    lines += table(["Row", "Figure", "Limit", "Least", "Typical", "Greatest", "Unit", "Values"], rows,
+                   widths=[16, 20, 12, 10, 14, 10, 8, 10])
+    sampled = [spec["name"] for spec in limits if spec.get("samples")]
+    if sampled:
+        lines += paragraph(
+            f"The rows {', '.join(sampled)} run with mismatch, so they hold several values at each corner",
+            "(one for each seeded sample and condition).",
+            "Least and greatest are taken over every value, and typical is the median of the values at",
+            f"{TYPICAL}." if medians else f"{TYPICAL}.")
+    lines += paragraph(
+        "A row limited to fewer corners has values at those alone, and a stretch row gates nothing.")
+
+    lines += heading("Input match", "~")
+    lines += figure(plots["s11"], " ".join([
+        "S11 at the tone (5 MHz above the LO) and at the pilot tones 10 to 30 MHz above it, refitted from the",
+        f"whole-receiver transients of the rx and rx915 benches in {signoff_run}.",
+        f"Each run simulates {rx_views}, at the code chosen by the model at its corner."]))
+
+    lines += heading("Baseband response", "~")
+    lines += paragraph(
+        "The response is given against the port voltage and against the EMF of the 50 ohm source.",
+        "The bandwidth and pole rows use the second, which holds the available source power constant.")
+    lines += figure(plots["baseband"], " ".join([
+        "Differential I output at the tone and pilots over the port voltage at the same RF frequency",
+        "(solid) and over the source EMF (dashed), refitted from the rx transients at LO 868 MHz in",
+        f"{signoff_run}. Each run simulates {rx_views}."]))
+
+    lines += heading("Wake", "~")
+    wake_views = views_text(inputs["wake"][0]["views"])
+    lines += figure(plots["wake"], " ".join([
+        "Output common mode with both outputs of each pair forced to the same rail (top), and differential",
+        "output with them forced to opposite rails (bottom), for both pairs and every wake run of",
+        f"{signoff_run} ({len(inputs['wake'])} runs). Solid lines start from vss and dashed lines from vdd.",
+        f"Each run simulates {wake_views}."]))
+
+    lines += heading("Noise figure estimate", "~")
+    noise = inputs["noise"]
+    lines += paragraph(
+        "The noise figure is an estimate. The switched circuit is replaced by its on-phase linear",
+        "equivalent, analysed with .noise at 5 MHz, and the folding of the four phases is applied by the",
+        "model. The limit lines are the row at 9 dB and the stretch goal at 7 dB.")
+    lines += figure(plots["noise"], " ".join([
+        f"Double-sideband noise figure estimate against trim code, from the model record {inputs['model_path']}",
+        f"(written by {noise['command']} at {noise['revision']}, {noise['views']})."]))
+
+    lines += heading("Trim at production test", "-")
+    lines += paragraph(
+        "The trim code is chosen once, at 1.2 V and 27 C, and the part keeps it over supply and temperature.",
+        "The tester drives the port through the board network with lo2x at 1736 MHz (LO 868 MHz) and a",
+        "-60 dBm tone 5 MHz above the LO, from a 50 ohm source.")
+    lines += [
+        "#. Apply each of the eight codes in turn and measure the conversion gain and S11 at the tone.",
+        "#. Among the codes with S11 of -10 dB or better, take the one whose gain is nearest 26 dB.",
+        "   Of two codes equally near, take the lower.",
+        "#. Program that code on trim2 to trim0.",
+        "",
+    ]
+    trim_rows = []
+    for trim in inputs["trims"]:
+        tester = trim["rows"][trim["tester"]]
+        trim_rows.append([trim["where"], str(trim["tester"]), f"{tester['gain_db']:.2f}", f"{tester['s11_db']:.1f}",
+                          str(trim["model"]), f"{trim['path']} at {trim['revision']}"])
+    lines += table(["Condition", "Tester code", "Gain (dB)", "S11 (dB)", "Model code", "Record"], trim_rows,
+                   widths=[24, 10, 10, 10, 10, 36])
+    views = sorted({trim["views"] for trim in inputs["trims"]})
+    lines += figure(plots["trim"], " ".join([
+        "Conversion gain (top) and S11 (bottom) of the whole receiver against trim code, from the make trim",
+        "records in the table above, with the 24 to 28 dB window shaded.",
+        "Crosses are the model's gain and the open circle marks the tester's code.",
+        f"The records simulate {' and '.join(views)}."]))
+
+    lines += heading("Drawn tia", "-")
+    lines += paragraph(
+        f"The I-channel tia occupies {inputs['tia_area']:.0f} um2 (tia.area_um2 of {inputs['tia_name']}).",
+        "The picture is drawn by make layout_png from the GDS of layout/tia.tcl.")
+    lines += figure("tia_layout.png", "The drawn tia.")
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def gather(signoff, tia_signoff, records_folder, model_path):
+    limits, corners = limit_rows([ROOT / path for path in LIMITS])
+    check_pins()
+    inputs = {
+        "limits": limits, "corners": corners, "signoff": signoff, "records": records_folder,
+        "board": check_board(),
+        "signoff_name": signoff_name(signoff),
+        "values": merged_values(Path(signoff) / "spec" / "values.csv", Path(tia_signoff) / "spec" / "values.csv"),
+        "tia_name": signoff_name(tia_signoff),
+        "tia_views": cell_views(run_folders(tia_signoff, "tia_loop")[0]),
+        "tia_area": tia_area(tia_signoff),
+        "runs": {bench: receiver_runs(signoff, bench, corners) for bench in ("rx", "rx915")},
+        "wake": wake_runs(signoff, corners),
+        "model_path": model_path,
+        "noise": noise_record(model_path, corners),
+    }
+    trims = []
+    for tag in TRIM_RECORDS:
+        path = Path(records_folder) / f"trim_{tag}.txt"
+        trims.append({**trim_record(path), "path": str(path)})
+    inputs["trims"] = trims
+    return inputs
+
+
+def generate(signoff, tia_signoff, records_folder, model_path, output):
+    inputs = gather(signoff, tia_signoff, records_folder, model_path)
+    output = Path(output)
+    folder = output.parent
+    plots = {
+        "trim": trim_plot(inputs["trims"], folder / "datasheet_trim.png"),
+        "s11": s11_plot(inputs["runs"], folder / "datasheet_s11.png"),
+        "baseband": baseband_plot(inputs["runs"], folder / "datasheet_baseband.png"),
+        "wake": wake_plot(inputs["wake"], folder / "datasheet_wake.png"),
+        "noise": noise_plot(inputs["noise"]["noise"], inputs["limits"], folder / "datasheet_noise.png"),
+    }
+    output.write_text(document(inputs, plots))
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m doc.datasheet")
+    parser.add_argument("--signoff", default="build/signoff/temrix")
+    parser.add_argument("--tia-signoff", default="build/signoff/tia")
+    parser.add_argument("--records", default="records")
+    parser.add_argument("--model", default="records/model.txt")
+    parser.add_argument("--output", default="doc/datasheet.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        written = generate(arguments.signoff, arguments.tia_signoff, arguments.records, arguments.model,
+                           arguments.output)
+    except InputError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {written}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,391 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from benches import receiver
+from doc import datasheet
+from model import receiver as model
+
+CORNERS = ["tt_1v20_27", "ss_1v14_m40", "ff_1v26_85"]
+HEADER = "# written by make trim at 8338fc5, the tia from its merged extraction, the other cells schematic"
+
+
+def write_values(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(["row,where,value,unit,netlist", *lines]) + "\n")
+    return path
+
+
+def trim_line(where, gains, s11s, tester, chosen):
+    figures = [f"tester_code={tester}", f"model_code={chosen}"]
+    for code, (gain, s11) in enumerate(zip(gains, s11s)):
+        figures += [f"gain_code{code}_db={gain}", f"s11_code{code}_db={s11}",
+                    f"model_gain_code{code}_db={gain + 0.2}", f"model_s11_code{code}_db={s11 - 1}",
+                    f"bw_code{code}_mhz={14 - code * 0.7}", f"pole_code{code}_mhz={15 - code * 0.8}"]
+    return f"trim {where}: {', '.join(figures)}"
+
+
+GAINS = [21.0, 21.8, 22.6, 23.4, 24.2, 25.0, 25.8, 26.6]
+S11S = [-15.0, -16.0, -18.0, -20.0, -22.0, -19.0, -14.0, -9.0]
+
+
+# values and rows
+
+def test_values_are_grouped_by_row(tmp_path):
+    path = write_values(tmp_path / "values.csv", [
+        "gain,tt_1v20_27,25.7,dB,schematic",
+        "gain,ss_1v14_m40,26.2,dB,schematic",
+        "wake_cm,tt_1v20_27 force=0.0 sample 1,0.26,us,schematic",
+    ])
+    values = datasheet.read_values(path)
+    assert values["gain"] == [("tt_1v20_27", 25.7, "dB", "schematic"), ("ss_1v14_m40", 26.2, "dB", "schematic")]
+    assert values["wake_cm"][0][0] == "tt_1v20_27 force=0.0 sample 1"
+
+
+@pytest.mark.parametrize("lines", [
+    ["gain,tt_1v20_27,abc,dB,schematic"],
+    ["gain,tt_1v20_27,nan,dB,schematic"],
+    ["gain,tt_1v20_27,25.7,dB"],
+    [],
+])
+def test_garbled_values_fail(tmp_path, lines):
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_values(write_values(tmp_path / "values.csv", lines))
+
+
+def test_wrong_header_and_missing_file_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ngain,25.7\n")
+    with pytest.raises(datasheet.InputError, match="header"):
+        datasheet.read_values(path)
+    with pytest.raises(datasheet.InputError, match="cannot read"):
+        datasheet.read_values(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_typical_from_the_typical_corner(order):
+    entries = [("ss_1v14_m40", 23.8, "dB", "schematic"), ("tt_1v20_27", 25.7, "dB", "schematic"),
+               ("ff_1v26_85", 26.7, "dB", "schematic")][::order]
+    found = datasheet.summary({"name": "gain", "unit": "dB"}, entries)
+    assert (found["least"], found["typical"], found["greatest"]) == (23.8, 25.7, 26.7)
+    assert found["count"] == 3 and found["typical_count"] == 1
+
+
+def test_summary_of_samples_gives_the_median_at_typical():
+    entries = [(f"tt_1v20_27 force={force}.0 sample {sample}", value, "us", "schematic")
+               for force, sample, value in [(0, 1, 0.30), (0, 2, 0.10), (1, 1, 0.20), (1, 2, 0.90)]]
+    entries.append(("ff_1v26_85 force=0.0 sample 1", 0.05, "us", "schematic"))
+    found = datasheet.summary({"name": "wake_cm", "unit": "us"}, entries)
+    assert found["typical"] == pytest.approx(0.25)
+    assert (found["least"], found["greatest"], found["typical_count"]) == (0.05, 0.90, 4)
+
+
+def test_summary_refuses_a_wrong_unit_and_no_values():
+    with pytest.raises(datasheet.InputError, match="mV"):
+        datasheet.summary({"name": "startup", "unit": "mV"}, [("tt_1v20_27", 9.0, "V", "schematic")])
+    with pytest.raises(datasheet.InputError):
+        datasheet.summary({"name": "startup", "unit": "mV"}, [])
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 24, "max": 28}) == "24 to 28"
+    assert datasheet.limit_text({"min": 45}) == "at least 45"
+    assert datasheet.limit_text({"max": -10}) == "at most -10"
+
+
+def test_every_row_needs_values_at_its_corners():
+    limits = [{"name": "gain", "figure": "rx.gain_db", "min": 24, "max": 28, "unit": "dB", "source": "x"},
+              {"name": "power", "figure": "rx.power_mw", "max": 20, "unit": "mW", "corners": ["tt_1v20_27"],
+               "source": "x"}]
+    values = {"gain": [(corner, 25.0, "dB", "schematic") for corner in CORNERS],
+              "power": [("tt_1v20_27", 12.2, "mW", "schematic")]}
+    rows, _ = datasheet.results_rows(limits, values, CORNERS)
+    assert rows[1][2:6] == ["at most 20", "12.2", "12.2", "12.2"]
+    with pytest.raises(datasheet.InputError, match="ff_1v26_85"):
+        datasheet.results_rows(limits, {**values, "gain": values["gain"][:2]}, CORNERS)
+    with pytest.raises(datasheet.InputError, match="power"):
+        datasheet.results_rows(limits, {"gain": values["gain"]}, CORNERS)
+
+
+def test_project_limits_parse():
+    rows, corners = datasheet.limit_rows([datasheet.ROOT / path for path in datasheet.LIMITS])
+    assert corners == CORNERS
+    assert {"gain", "s11_915", "wake_cm", "tia_stability"} <= {row["name"] for row in rows}
+
+
+# records
+
+def test_trim_record_gives_the_tester_code(tmp_path):
+    path = tmp_path / "trim_ss_1v14_m40.txt"
+    path.write_text("\n".join([HEADER, trim_line("ss_1v14_m40", GAINS, S11S, 6, 7), "Not a sign-off.", ""]))
+    found = datasheet.trim_record(path)
+    assert (found["where"], found["tester"], found["model"], found["revision"]) == ("ss_1v14_m40", 6, 7, "8338fc5")
+    assert [row["gain_db"] for row in found["rows"]] == GAINS
+    assert found["rows"][3]["s11_db"] == -20.0
+
+
+def test_trim_record_with_a_code_against_the_rule_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text("\n".join([HEADER, trim_line("ss_1v14_m40", GAINS, S11S, 7, 7)]))
+    with pytest.raises(datasheet.InputError, match="rule"):
+        datasheet.trim_record(path)
+
+
+@pytest.mark.parametrize("text", [
+    trim_line("ss_1v14_m40", GAINS, S11S, 6, 7),
+    HEADER + "\n" + trim_line("ss_1v14_m40", GAINS, S11S, 6, 7).replace("gain_code3_db=23.4", "gain_code3_db=x"),
+    HEADER + "\n" + trim_line("ss_1v14_m40", GAINS, S11S, 6, 7).replace(", gain_code7_db=26.6", ""),
+    HEADER + "\nNot a sign-off.",
+])
+def test_garbled_trim_record_fails(tmp_path, text):
+    path = tmp_path / "trim.txt"
+    path.write_text(text)
+    with pytest.raises(datasheet.InputError):
+        datasheet.trim_record(path)
+
+
+def noise_text(corners):
+    lines = [HEADER.replace("make trim", "make model")]
+    for index, corner in enumerate(corners):
+        lines.append(f"model {corner}: " + ", ".join(f"nf_code{code}_db={4 + index + code / 10}" for code in range(8)))
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_record_by_corner(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text(noise_text(CORNERS[::-1]))
+    found = datasheet.noise_record(path, CORNERS)
+    assert list(found["noise"]) == CORNERS
+    assert found["noise"]["ff_1v26_85"][3] == pytest.approx(4.3)
+    assert found["noise"]["tt_1v20_27"][0] == pytest.approx(6.0)
+
+
+def test_noise_record_missing_or_short_fails(tmp_path):
+    with pytest.raises(datasheet.InputError, match="cannot read"):
+        datasheet.noise_record(tmp_path / "model.txt", CORNERS)
+    path = tmp_path / "model.txt"
+    path.write_text(noise_text(CORNERS[:2]))
+    with pytest.raises(datasheet.InputError, match="ff_1v26_85"):
+        datasheet.noise_record(path, CORNERS)
+    path.write_text(noise_text(CORNERS).replace(", nf_code5_db=6.5", ""))
+    with pytest.raises(datasheet.InputError, match="nf_code5_db"):
+        datasheet.noise_record(path, CORNERS)
+
+
+# receiver transients
+
+IMPEDANCES = [75 + 25 * k for k in range(len(receiver.OFFSETS))]
+RATIOS = [20.0 / (1 + 0.3 * k) for k in range(len(receiver.OFFSETS))]
+
+
+def write_receiver(folder, f_lo=868e6, code=5, sign=1.0):
+    """A receiver run whose port impedance and gain at each tone are known."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "receiver.sp").write_text(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}\n.end\n")
+    t = np.arange(0, 360e-9, 25e-12)
+    port, current, output = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    amplitude = receiver.emf_amplitude(receiver.TONE_DBM) / 2
+    for k, offset in enumerate(receiver.OFFSETS):
+        phase = 0.4 * k
+        port += amplitude * np.cos(2 * np.pi * (f_lo + offset) * t + phase)
+        current += sign * amplitude / IMPEDANCES[k] * np.cos(2 * np.pi * (f_lo + offset) * t + phase)
+        output += RATIOS[k] * amplitude * np.cos(2 * np.pi * offset * t - phase)
+    columns = {"v(port)": port, "i(vport)": current, "v(bbip)": 0.5 + output / 2, "v(bbin)": 0.5 - output / 2,
+               "v(bbqp)": 0.5 + output / 3, "v(bbqn)": 0.5 - output / 3, "i(vdda)": -0.005 + 0 * t,
+               "i(vddlo)": -0.005 + 0 * t}
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(t, *columns.values())]
+    (folder / "receiver.txt").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text("* The cells of bench rx\n* tia, extracted by the project\n* tia\n"
+                                        ".subckt tia a b\n.ends\n* mixer\n.subckt mixer a b\n.ends\n")
+    return folder
+
+
+def test_receiver_sweep_known_answers(tmp_path):
+    found = datasheet.receiver_sweep(write_receiver(tmp_path / "tt_1v20_27", f_lo=915e6, code=3))
+    assert (found["f_lo"], found["code"]) == (915e6, 3)
+    assert found["offset_mhz"] == [5, 10, 15, 20, 25, 30]
+    for k in range(len(receiver.OFFSETS)):
+        reflection = (IMPEDANCES[k] - 50) / (IMPEDANCES[k] + 50)
+        assert found["s11_db"][k] == pytest.approx(20 * math.log10(reflection), abs=0.05)
+        assert found["port_gain_db"][k] == pytest.approx(20 * math.log10(RATIOS[k]), abs=0.02)
+        assert found["emf_gain_db"][k] == pytest.approx(20 * math.log10(RATIOS[k] / 2), abs=0.02)
+
+
+def test_receiver_current_out_of_the_port_fails(tmp_path):
+    with pytest.raises(datasheet.InputError, match="negative real part"):
+        datasheet.receiver_sweep(write_receiver(tmp_path / "run", sign=-1.0))
+
+
+def test_receiver_without_title_or_transient_fails(tmp_path):
+    folder = write_receiver(tmp_path / "run")
+    (folder / "receiver.sp").write_text("* some other deck\n")
+    with pytest.raises(datasheet.InputError, match="title"):
+        datasheet.receiver_sweep(folder)
+    folder = write_receiver(tmp_path / "other")
+    (folder / "receiver.txt").write_text("time v(port)\n0 1\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.receiver_sweep(folder)
+
+
+def test_receiver_runs_need_every_corner(tmp_path):
+    for corner in CORNERS[:2]:
+        write_receiver(tmp_path / "spec" / "rx" / corner)
+    with pytest.raises(datasheet.InputError, match="ff_1v26_85"):
+        datasheet.receiver_runs(tmp_path, "rx", CORNERS)
+    with pytest.raises(datasheet.InputError, match="rx915"):
+        datasheet.receiver_runs(tmp_path, "rx915", CORNERS)
+
+
+def test_cell_views():
+    views = datasheet.cell_views(datasheet.ROOT / "tests" / "cases" / "datasheet_cells")
+    assert views == {"tia": "the project", "lo_div2": "schematic", "mixer": "schematic"}
+    assert datasheet.views_text(views) == ("the tia from the extraction in build/extracted/tia_merged.spice "
+                                           "and lo_div2 and mixer from their schematics")
+    assert datasheet.views_text({"tia": "Magic"}) == "the tia from Magic's extraction of its layout"
+    with pytest.raises(datasheet.InputError, match="KLayout"):
+        datasheet.views_text({"tia": "KLayout"})
+
+
+def test_cells_without_subcircuits_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench pd\n")
+    with pytest.raises(datasheet.InputError, match="no cells"):
+        datasheet.cell_views(tmp_path)
+
+
+# wake
+
+def write_wake(folder, force):
+    folder.mkdir(parents=True, exist_ok=True)
+    rail = force * 1.2
+    for name in ("wake_same", "wake_opposite"):
+        other = rail if name == "wake_same" else 1.2 - rail
+        lines = ["time v(bbip) v(bbin) v(bbqp) v(bbqn)", f"0 {rail} {other} {rail} {other}",
+                 "1e-7 0.5 0.5 0.5 0.5", "2.1e-6 0.5 0.5 0.5 0.5"]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text("* tia, extracted by the project\n.subckt tia a\n.ends\n")
+
+
+def test_wake_runs_from_both_rails(tmp_path):
+    for force in (0, 1):
+        for sample in (1, 2):
+            write_wake(tmp_path / "spec" / "wake" / f"tt_1v20_27_force_{force}.0_sample_{sample}", force)
+    runs = datasheet.wake_runs(tmp_path, ["tt_1v20_27"])
+    assert sorted((run["force"], run["sample"]) for run in runs) == [(0, "1"), (0, "2"), (1, "1"), (1, "2")]
+    start = [run["same"][1]["v(bbin)"][0] for run in runs if run["force"] == 1]
+    assert start == [1.2, 1.2]
+
+
+def test_wake_runs_need_both_rails_and_named_folders(tmp_path):
+    write_wake(tmp_path / "spec" / "wake" / "tt_1v20_27_force_0.0_sample_1", 0)
+    with pytest.raises(datasheet.InputError, match="vdd"):
+        datasheet.wake_runs(tmp_path, ["tt_1v20_27"])
+    write_wake(tmp_path / "spec" / "wake" / "somewhere", 1)
+    with pytest.raises(datasheet.InputError, match="somewhere"):
+        datasheet.wake_runs(tmp_path, ["tt_1v20_27"])
+
+
+# tia sign-off
+
+def test_tia_area(tmp_path):
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {"tia.area_um2": 16268}}))
+    assert datasheet.tia_area(tmp_path) == 16268
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "SIGNOFF PASS", "figures": {}}))
+    with pytest.raises(datasheet.InputError, match="area"):
+        datasheet.tia_area(tmp_path)
+    (tmp_path / "report.json").write_text("{")
+    with pytest.raises(datasheet.InputError, match="JSON"):
+        datasheet.tia_area(tmp_path)
+
+
+def test_pins_and_board_agree_with_the_project():
+    datasheet.check_pins()
+    assert datasheet.check_board().c_block == pytest.approx(33e-12)
+    assert model.S11_LIMIT == -10
+
+
+# whole datasheet
+
+def trim_text(where, shift):
+    gains = [g + shift for g in GAINS]
+    tester = model.choose_code([{"code": c, "gain_db": g, "s11_db": s} for c, (g, s) in enumerate(zip(gains, S11S))])
+    return "\n".join([HEADER, trim_line(where, gains, S11S, tester, tester), ""])
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    base = tmp_path_factory.mktemp("datasheet")
+    limits, corners = datasheet.limit_rows([datasheet.ROOT / datasheet.LIMITS[0]])
+    signoff = base / "temrix"
+    lines = []
+    for spec in limits:
+        low, high = spec.get("min"), spec.get("max")
+        value = (low + high) / 2 if low is not None and high is not None else (low + 1 if low is not None else high - 1)
+        for index, corner in enumerate(spec.get("corners", corners)):
+            wheres = [f"{corner} force={force}.0 sample {sample}" for force in (0, 1) for sample in (1, 2)] \
+                if spec.get("samples") else [corner]
+            lines += [f"{spec['name']},{where},{value + 0.1 * index},{spec['unit']},schematic" for where in wheres]
+    write_values(signoff / "spec" / "values.csv", lines)
+    digest = __import__("hashlib").sha256((datasheet.ROOT / "signoff" / "temrix.toml").read_bytes()).hexdigest()
+    (signoff / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {"signoff/temrix.toml": digest}}))
+    for corner in corners:
+        write_receiver(signoff / "spec" / "rx" / corner, f_lo=868e6)
+        write_receiver(signoff / "spec" / "rx915" / corner, f_lo=915e6)
+        for force in (0, 1):
+            write_wake(signoff / "spec" / "wake" / f"{corner}_force_{force}.0_sample_1", force)
+    for bench in ("blocker", "pd", "noise", "stability"):
+        write_wake(signoff / "spec" / bench / "tt_1v20_27", 0)
+
+    tia = base / "tia"
+    write_values(tia / "spec" / "values.csv", [f"tia_stability,{corner},{97 + k},deg,layout"
+                                               for k, corner in enumerate(corners)])
+    (tia / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {"signoff/temrix.toml": digest},
+                                                 "figures": {"tia.area_um2": 16267.68}}))
+    (tia / "spec" / "tia_loop" / "tt_1v20_27").mkdir(parents=True)
+    (tia / "spec" / "tia_loop" / "tt_1v20_27" / "cells.spice").write_text("* tia, extracted by Magic\n.subckt tia a\n")
+
+    records = base / "records"
+    records.mkdir()
+    for tag, shift in zip(datasheet.TRIM_RECORDS, (0.0, 1.5, -1.0, 1.0, -0.5)):
+        where = tag.replace("_at_vdd1.2_temp27", " vdd=1.2 temp=27")
+        (records / f"trim_{tag}.txt").write_text(trim_text(where, shift))
+    (records / "model.txt").write_text(noise_text(corners))
+    (base / "doc").mkdir()
+    return base
+
+
+def generate(base):
+    return datasheet.generate(base / "temrix", base / "tia", base / "records", base / "records" / "model.txt",
+                              base / "doc" / "datasheet.rst")
+
+
+def test_datasheet_from_a_complete_set(project):
+    text = generate(project).read_text()
+    assert text.startswith(".. Generated by doc/datasheet.py")
+    assert "16268 um2" in text
+    assert "   * - gain\n     - rx.gain_db\n     - 24 to 28\n     - 26\n     - 26\n     - 26.2\n" in text
+    assert "     - at most 1.5\n     - 0.5\n     - 0.5 (median of 4)\n     - 0.7\n     - us\n     - 12" in text
+    assert "verdict PASS" in text and "Magic's extraction" in text
+    plots = sorted((project / "doc").glob("*.png"))
+    assert len(plots) == 5
+    for plot in plots:
+        assert plot.name in text
+        assert 0 < plot.stat().st_size < datasheet.MAX_PLOT_BYTES
+
+
+@pytest.mark.parametrize("missing", [
+    "records/trim_ff_1v26_85_at_vdd1.2_temp27.txt", "records/model.txt", "temrix/spec/rx915/ff_1v26_85",
+    "temrix/spec/wake/ss_1v14_m40_force_1.0_sample_1", "temrix/spec/values.csv", "tia/report.json",
+    "temrix/spec/stability",
+])
+def test_datasheet_with_an_input_missing_fails(project, missing):
+    path = project / missing
+    aside = path.with_name(path.name + ".aside")
+    path.rename(aside)
+    try:
+        with pytest.raises(datasheet.InputError):
+            generate(project)
+    finally:
+        aside.rename(path)

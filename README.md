@@ -108,7 +108,13 @@ make test     # what CI runs: signoff run on every configuration in signoff/, th
 make corners  # records: codes 0, 4 and 7 at each corner, eight mismatch samples, oxide stress
 make crossed  # records: block runs at the crossings of process, supply, temperature and passives
 make wake     # records: the wake testbench at every corner from both rails
+make datasheet  # doc/datasheet.rst and its plots from the last sign-off and the records
 ```
+
+`make datasheet` reads the folder of the last `signoff run` (`SIGNOFF`, default `build/signoff/temrix`,
+and `TIA_SIGNOFF`, default `build/signoff/tia`), the five `make trim` records and `records/model.txt`, and
+stops with a message if any of them is missing or garbled. The sign-off's report must have been made
+from the files in the worktree.
 
 `make typ` netlists the schematics, draws the tia and runs the rx testbench at the typical corner,
 which takes about 10 minutes on one core. `make corners` and `make crossed` write their records to
@@ -123,7 +129,8 @@ The project needs these tools, which the machine image provides:
 - xschem, which netlists the leaf cells.
 - Magic, netgen and KLayout, for the drawn tia and its checks.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with numpy and scipy, and pytest for the tests. `.ci/run` installs them with pip.
+- Python 3.11 with numpy and scipy, matplotlib for the datasheet's plots (Agg backend, so no display is
+  needed), and pytest for the tests. `.ci/run` installs them with pip.
 
 ## Pins
 
