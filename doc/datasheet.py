@@ -254,8 +254,9 @@ def revision():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":(exclude)doc/datasheet*"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise InputError(f"cannot read the project's revision: {error}") from None
     return f"{head} with local changes" if changes else head
@@ -289,10 +290,10 @@ def signoff_name(signoff):
 def receiver_sweep(folder):
     """S11 and gain at the tone and every pilot of one receiver run, refitted from its transient."""
     folder = Path(folder)
-    deck = read_text(folder / "receiver.sp", "receiver deck")
-    title = TITLE.match(deck.splitlines()[0])
+    first = (read_text(folder / "receiver.sp", "receiver deck").splitlines() or [""])[0]
+    title = TITLE.match(first)
     if not title:
-        raise InputError(f"{folder}/receiver.sp: title {deck.splitlines()[0]!r} gives no LO and code")
+        raise InputError(f"{folder}/receiver.sp: title {first!r} gives no LO and code")
     f_lo = float(title["lo"]) * 1e6
     try:
         t, wave = waves.read_wrdata(folder / "receiver.txt", receiver.NAMES)
@@ -550,7 +551,8 @@ def results_rows(limits, values, corners):
             typical += f" (median of {found['typical_count']})"
             notes.append(spec["name"])
         name = f"{spec['name']} (stretch)" if spec.get("stretch") else spec["name"]
-        rows.append([name, spec["figure"], limit_text(spec), number(found["least"]), typical,
+        about = spec.get("about", f"stretch goal on {spec['figure']}" if spec.get("stretch") else spec["figure"])
+        rows.append([name, about, limit_text(spec), number(found["least"]), typical,
                      number(found["greatest"]), spec.get("unit", ""), str(found["count"])])
     return rows, notes
 
@@ -630,8 +632,8 @@ def document(inputs, plots):
                                                  if Path(spec["source"]).name == Path(LIMITS[0]).name})),
         f"The tia_stability row comes from {inputs['tia_name']}, which simulates",
         f"{views_text(inputs['tia_views'])}.")
-    lines += table(["Row", "Figure", "Limit", "Least", "Typical", "Greatest", "Unit", "Values"], rows,
-                   widths=[16, 20, 12, 10, 14, 10, 8, 10])
+    lines += table(["Row", "Description", "Limit", "Least", "Typical", "Greatest", "Unit", "Values"], rows,
+                   widths=[14, 36, 10, 8, 10, 8, 6, 8])
     sampled = [spec["name"] for spec in limits if spec.get("samples")]
     if sampled:
         lines += paragraph(
