@@ -23,12 +23,6 @@ CORNER ?= ss_1v14_m40
 AT ?=
 TRIM_RECORD = records/trim_$(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT))))).txt
 
-# inputs of the datasheet: a folder of signoff run (or of signoff sim) and the records
-SIGNOFF ?= build/signoff/temrix
-TIA_SIGNOFF ?= build/signoff/tia
-RECORDS ?= records
-MODEL_RECORD ?= $(RECORDS)/model.txt
-
 .PHONY: typ test netlist tools core layout_png corners wake crossed trim datasheet clean
 
 typ: tools netlist core
@@ -103,7 +97,13 @@ crossed: tools netlist core
 	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
 
-# doc/datasheet.rst and its plots, committed; any missing or garbled input fails
+# doc/datasheet.rst and its plots, committed, from the last signoff run and the records; SIGNOFF may
+# also name a signoff sim folder that holds every bench, and any missing or garbled input fails
+SIGNOFF ?= build/signoff/temrix
+TIA_SIGNOFF ?= build/signoff/tia
+RECORDS ?= records
+MODEL_RECORD ?= $(RECORDS)/model.txt
+
 datasheet:
 	$(PYTHON) -m doc.datasheet --signoff $(SIGNOFF) --tia-signoff $(TIA_SIGNOFF) --records $(RECORDS) \
 	  --model $(MODEL_RECORD) --output doc/datasheet.rst

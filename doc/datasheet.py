@@ -663,8 +663,8 @@ def document(inputs, plots):
     wake_views = views_text(inputs["wake"][0]["views"])
     lines += figure(plots["wake"], " ".join([
         "Output common mode with both outputs of each pair forced to the same rail (top), and differential",
-        "output with them forced to opposite rails (bottom), for both pairs and every wake run of",
-        f"{signoff_run} ({len(inputs['wake'])} runs). Solid lines start from vss and dashed lines from vdd.",
+        f"output with them forced to opposite rails (bottom), for both pairs and all {len(inputs['wake'])}",
+        f"wake runs of {signoff_run}. Solid lines start from vss and dashed lines from vdd.",
         f"Each run simulates {wake_views}."]))
 
     lines += heading("Noise figure estimate", "~")
@@ -681,12 +681,14 @@ def document(inputs, plots):
     lines += paragraph(
         "The trim code is chosen once, at 1.2 V and 27 C, and the part keeps it over supply and temperature.",
         "The tester drives the port through the board network with lo2x at 1736 MHz (LO 868 MHz) and a",
-        "-60 dBm tone 5 MHz above the LO, from a 50 ohm source.")
+        "-60 dBm tone 5 MHz above the LO, from a 50 ohm source.",
+        "The records at the corners' own supply and temperature show the same search away from the test",
+        "condition.")
     lines += [
         "#. Apply each of the eight codes in turn and measure the conversion gain and S11 at the tone.",
         "#. Among the codes with S11 of -10 dB or better, take the one whose gain is nearest 26 dB.",
         "   Of two codes equally near, take the lower.",
-        "#. Program that code on trim2 to trim0.",
+        "#. Store that code and hold it on trim2 to trim0 whenever the receiver is enabled.",
         "",
     ]
     trim_rows = []
@@ -705,7 +707,8 @@ def document(inputs, plots):
 
     lines += heading("Drawn tia", "-")
     lines += paragraph(
-        f"The I-channel tia occupies {inputs['tia_area']:.0f} um2 (tia.area_um2 of {inputs['tia_name']}).",
+        f"The I-channel tia occupies {inputs['tia_area']:.0f} um2, the figure tia.area_um2 of",
+        f"{inputs['tia_name']}.",
         "The picture is drawn by make layout_png from the GDS of layout/tia.tcl.")
     lines += figure("tia_layout.png", "The drawn tia.")
     return "\n".join(lines).rstrip() + "\n"

@@ -391,3 +391,17 @@ def test_datasheet_with_an_input_missing_fails(project, missing):
             generate(project)
     finally:
         aside.rename(path)
+
+
+def test_trim_record_with_two_conditions_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text("\n".join([trim_text("ss_1v14_m40", 0.0), trim_line("ff_1v26_85", GAINS, S11S, 6, 6)]))
+    with pytest.raises(datasheet.InputError, match="2 trim conditions"):
+        datasheet.trim_record(path)
+
+
+def test_plot_above_the_size_limit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "MAX_PLOT_BYTES", 1000)
+    noise = {corner: [4.0 + code / 10 for code in range(8)] for corner in CORNERS}
+    with pytest.raises(datasheet.InputError, match="bytes"):
+        datasheet.noise_plot(noise, [], tmp_path / "noise.png")
