@@ -521,7 +521,7 @@ def paragraph(*sentences):
     return [textwrap.fill(" ".join(sentences), WIDTH), ""]
 
 
-def figure(name, caption):
+def figure_block(name, caption):
     return [f".. figure:: {name}", "", textwrap.fill(caption, WIDTH, initial_indent="   ", subsequent_indent="   "), ""]
 
 
@@ -645,7 +645,7 @@ def document(inputs, plots):
         "A row limited to fewer corners has values at those alone, and a stretch row gates nothing.")
 
     lines += heading("Input match", "~")
-    lines += figure(plots["s11"], " ".join([
+    lines += figure_block(plots["s11"], " ".join([
         "S11 at the tone (5 MHz above the LO) and at the pilot tones 10 to 30 MHz above it, refitted from the",
         f"whole-receiver transients of the rx and rx915 benches in {signoff_run}.",
         f"Each run simulates {rx_views}, at the code chosen by the model at its corner."]))
@@ -654,14 +654,14 @@ def document(inputs, plots):
     lines += paragraph(
         "The response is given against the port voltage and against the EMF of the 50 ohm source.",
         "The bandwidth and pole rows use the second, which holds the available source power constant.")
-    lines += figure(plots["baseband"], " ".join([
+    lines += figure_block(plots["baseband"], " ".join([
         "Differential I output at the tone and pilots over the port voltage at the same RF frequency",
         "(solid) and over the source EMF (dashed), refitted from the rx transients at LO 868 MHz in",
         f"{signoff_run}. Each run simulates {rx_views}."]))
 
     lines += heading("Wake", "~")
     wake_views = views_text(inputs["wake"][0]["views"])
-    lines += figure(plots["wake"], " ".join([
+    lines += figure_block(plots["wake"], " ".join([
         "Output common mode with both outputs of each pair forced to the same rail (top), and differential",
         f"output with them forced to opposite rails (bottom), for both pairs and all {len(inputs['wake'])}",
         f"wake runs of {signoff_run}. Solid lines start from vss and dashed lines from vdd.",
@@ -673,7 +673,7 @@ def document(inputs, plots):
         "The noise figure is an estimate. The switched circuit is replaced by its on-phase linear",
         "equivalent, analysed with .noise at 5 MHz, and the folding of the four phases is applied by the",
         "model. The limit lines are the row at 9 dB and the stretch goal at 7 dB.")
-    lines += figure(plots["noise"], " ".join([
+    lines += figure_block(plots["noise"], " ".join([
         f"Double-sideband noise figure estimate against trim code, from the model record {inputs['model_path']}",
         f"(written by {noise['command']} at {noise['revision']}, {noise['views']})."]))
 
@@ -699,7 +699,7 @@ def document(inputs, plots):
     lines += table(["Condition", "Tester code", "Gain (dB)", "S11 (dB)", "Model code", "Record"], trim_rows,
                    widths=[24, 10, 10, 10, 10, 36])
     views = sorted({trim["views"] for trim in inputs["trims"]})
-    lines += figure(plots["trim"], " ".join([
+    lines += figure_block(plots["trim"], " ".join([
         "Conversion gain (top) and S11 (bottom) of the whole receiver against trim code, from the make trim",
         "records in the table above, with the 24 to 28 dB window shaded.",
         "Crosses are the model's gain and the open circle marks the tester's code.",
@@ -710,7 +710,7 @@ def document(inputs, plots):
         f"The I-channel tia occupies {inputs['tia_area']:.0f} um2, the figure tia.area_um2 of",
         f"{inputs['tia_name']}.",
         "The picture is drawn by make layout_png from the GDS of layout/tia.tcl.")
-    lines += figure("tia_layout.png", "The drawn tia.")
+    lines += figure_block("tia_layout.png", "The drawn tia.")
     return "\n".join(lines).rstrip() + "\n"
 
 
