@@ -23,7 +23,7 @@ CORNER ?= ss_1v14_m40
 AT ?=
 TRIM_TAG = $(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT)))))
 
-.PHONY: typ test netlist tools core layout_png corners wake crossed trim clean
+.PHONY: typ test netlist tools core layout_png corners wake crossed trim datasheet clean
 
 typ: tools netlist core
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -100,6 +100,17 @@ crossed: tools netlist core
 	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
 	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
+
+# doc/datasheet.rst and its plots, committed, from the last signoff run and the records; SIGNOFF may
+# also name a signoff sim folder that holds every bench, and any missing or garbled input fails
+SIGNOFF ?= build/signoff/temrix
+TIA_SIGNOFF ?= build/signoff/tia
+RECORDS ?= records
+MODEL_RECORD ?= $(RECORDS)/model.txt
+
+datasheet:
+	$(PYTHON) -m doc.datasheet --signoff $(SIGNOFF) --tia-signoff $(TIA_SIGNOFF) --records $(RECORDS) \
+	  --model $(MODEL_RECORD) --output doc/datasheet.rst
 
 clean:
 	rm -rf build
