@@ -23,7 +23,7 @@ CORNER ?= ss_1v14_m40
 AT ?=
 TRIM_RECORD = records/trim_$(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT))))).txt
 
-.PHONY: typ test netlist tools core layout_png corners wake crossed trim clean
+.PHONY: typ test netlist tools core layout_png corners wake crossed trim model clean
 
 typ: tools netlist core
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -96,6 +96,24 @@ crossed: tools netlist core
 	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
 	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
+
+# the model's parameters at the three corners, at each process's supply and temperature ends and the
+# test condition, and in seeded mismatch, then the population trim; a failed step leaves no record.
+# OpenBLAS threads are pinned to one, because each model worker otherwise starts one per core for its
+# small matrices and the population runs several times slower
+MODEL_CORNERS = tt_1v20_27,ss_1v14_m40,ff_1v26_85
+MODEL_SAMPLES = 16
+MODEL_JOBS ?= 3
+
+model: tools netlist core
+	@mkdir -p records build
+	{ echo "# written by make model at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
+	  signoff sim $(CONFIG) params params_noise --corner $(MODEL_CORNERS) -j $(MODEL_JOBS); \
+	  signoff sim $(CONFIG) params --corner $(MODEL_CORNERS) --at vdd=1.14,1.26 --at temp=-40,85 -j $(MODEL_JOBS); \
+	  signoff sim $(CONFIG) params --corner $(MODEL_CORNERS) --at vdd=1.2 --at temp=27 -j $(MODEL_JOBS); \
+	  signoff sim $(CONFIG) params --corner tt_1v20_27 --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS); } 2>&1 | tee build/model.txt
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.population build/model.txt --jobs $(MODEL_JOBS) | tee -a build/model.txt
+	mv build/model.txt records/model.txt
 
 clean:
 	rm -rf build

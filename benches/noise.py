@@ -3,13 +3,14 @@ import re
 
 from benches import blocks, simulate, trim
 from measure import netlist
-from model import noise
+from model import noise, receiver
 
 T_REFERENCE = 290.0
 TIA_INSTANCE = "xtiai"
 MIXER_INSTANCE = "xmix"
 RESISTOR = "rsil"
 NMOS = ("sg13_lv_nmos", "sg13_hv_nmos")
+RUN_MARK = "noise_run_code"
 
 
 def device_noise(log):
@@ -112,22 +113,30 @@ def picked(devices, instance, names):
     return [devices[path] for path in paths]
 
 
-def main():
+def estimate(params, lo, codes):
+    """Noise-figure estimate at each code from one deck, the trim sources altered between the .noise runs."""
+    codes = [receiver.check_code(code) for code in codes]
+    if not codes:
+        raise ValueError("no code to estimate the noise figure at")
     corner = simulate.corner()
     cells = simulate.cells_text()
     feedback_names = [name for names in feedback_legs(cells).values() for name in names]
     switch_names = [name for names in on_switches(cells).values() for name in names]
-    code, _, params, found = trim.chosen_code()
-    lo = found["lo"]
     source = noise.source_impedance(params)
     inductance = source.imag / (2 * math.pi * params.f_if)
     if inductance <= 0:
         raise ValueError(f"the source impedance {source:.1f} ohm at the lo is not inductive")
 
+    # a .noise run at one frequency leaves only its spectrum plot, so the runs are noise1, noise2 and on
+    analyses = []
+    for index, code in enumerate(codes):
+        analyses += [blocks.alter_trim(code), f"noise v(bbip,bbin) vemf lin 1 {params.f_if} {params.f_if} 1",
+                     f"setplot noise{index + 1}", f"echo {RUN_MARK} {code}", "print all"]
+
     # one switch pair held on, the port and board network as their differential impedance at the lo
     deck = "\n".join([
         simulate.deck_head("* on-phase linear equivalent for noise"),
-        "vdda vdda 0 {vdd}", "ven en 0 {vdd}", blocks.trim_sources(code),
+        "vdda vdda 0 {vdd}", "ven en 0 {vdd}", blocks.trim_sources(codes[0]),
         f"rsource rfp sa {source.real}", f"lsource sa sb {inductance}", "vemf sb rfn dc 0 ac 1",
         f"vg0 g0 0 {lo['v_on']}", *[f"vg{k} g{k} 0 {lo['v_off']}" for k in (1, 2, 3)],
         f"{MIXER_INSTANCE} rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
@@ -135,20 +144,43 @@ def main():
         f"{TIA_INSTANCE} vdda 0 en trim0 trim1 trim2 ip in bbip bbin bbip bbin tia",
         "xtiaq vdda 0 en trim0 trim1 trim2 qp qn bbqp bbqn bbqp bbqn tia",
         blocks.output_loads(),
-        ".control", f"noise v(bbip,bbin) vemf lin 1 {params.f_if} {params.f_if} 1", "setplot noise1", "print all", ".endc",
+        ".control", *analyses, ".endc",
     ])
     log = simulate.run(deck, "noise")
-    devices = device_noise(log)
-    if "spectrum" not in devices or "rsource" not in devices:
-        raise simulate.SimulationFailed("the noise run printed no total or no source contribution")
-    switches = picked(devices, MIXER_INSTANCE, switch_names)
-    feedback = picked(devices, TIA_INSTANCE, feedback_names)
+    runs = split_runs(log)
+    if [code for code, _ in runs] != codes:
+        raise simulate.SimulationFailed(f"the noise deck printed codes {[code for code, _ in runs]}, not {codes}")
 
     # the figure refers the source to 290 K, while ngspice's resistor sits at the corner's temperature
-    port = devices["rsource"] * math.sqrt(T_REFERENCE / (corner["temp"] + 273.15))
-    total = math.sqrt(devices["spectrum"] ** 2 - devices["rsource"] ** 2 + port ** 2)
-    nf = noise.nf_estimate_db(params, code, onoise_spectrum=total, onoise_port=port,
-                              onoise_switches=switches, onoise_feedback=feedback)
+    figures = {}
+    for code, text in runs:
+        devices = device_noise(text)
+        if "spectrum" not in devices or "rsource" not in devices:
+            raise simulate.SimulationFailed(f"the noise run at code {code} printed no total or no source contribution")
+        switches = picked(devices, MIXER_INSTANCE, switch_names)
+        feedback = picked(devices, TIA_INSTANCE, feedback_names)
+        port = devices["rsource"] * math.sqrt(T_REFERENCE / (corner["temp"] + 273.15))
+        total = math.sqrt(devices["spectrum"] ** 2 - devices["rsource"] ** 2 + port ** 2)
+        figures[code] = noise.nf_estimate_db(params, code, onoise_spectrum=total, onoise_port=port,
+                                             onoise_switches=switches, onoise_feedback=feedback)
+    return figures
+
+
+def split_runs(log):
+    """The log of each .noise run, after its mark, with the code it was run at."""
+    parts = re.split(rf"(?m)^{RUN_MARK} (\S+)\s*$", log)
+    runs = []
+    for code, text in zip(parts[1::2], parts[2::2]):
+        try:
+            runs.append((receiver.check_code(int(code)), text))
+        except ValueError:
+            raise simulate.SimulationFailed(f"garbled noise run mark {code!r}") from None
+    return runs
+
+
+def main():
+    code, _, params, found = trim.chosen_code()
+    nf = estimate(params, found["lo"], [code])[code]
     simulate.report({"code": code, "nf_db": nf})
 
 

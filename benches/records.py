@@ -29,6 +29,36 @@ def figures(text, bench):
     return found
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SPREAD = re.compile(rf"^(?P<name>\w+)=(?:(?P<value>{NUMBER})|(?P<low>{NUMBER})\.\.(?P<high>{NUMBER})\(sigma (?P<sigma>{NUMBER})\))$")
+
+
+def spreads(text, bench):
+    """Lowest, highest and sigma of each figure from signoff sim's mismatch lines, by condition."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or match["bench"] != bench or not match["where"].endswith(" mismatch"):
+            continue
+        values = {}
+        for item in match["figures"].split(", "):
+            spread = SPREAD.match(item)
+            if not spread:
+                raise ValueError(f"garbled mismatch figure {item!r} in: {line.strip()}")
+            if spread["value"] is not None:
+                value = float(spread["value"])
+                values[spread["name"]] = {"low": value, "high": value, "sigma": 0.0}
+            else:
+                values[spread["name"]] = {name: float(spread[name]) for name in ("low", "high", "sigma")}
+        where = match["where"].removesuffix(" mismatch")
+        if where in found:
+            raise ValueError(f"{bench} mismatch at {where} is printed twice")
+        found[where] = values
+    if not found:
+        raise ValueError(f"no mismatch figures of the {bench} bench")
+    return found
+
+
 def code_rows(values):
     """Per-code tester and model figures of one trim line, in code order."""
     try:

@@ -1,0 +1,513 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from benches import records
+from model import receiver
+
+PROCESSES = {"ss": -1.0, "tt": 0.0, "ff": 1.0}
+CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ff_1v26_85")
+TEST_VDD, TEST_TEMP = 1.2, 27.0
+SUPPLY = (1.14, 1.26)
+TEMPERATURE = (-40.0, 85.0)
+F_LO = 868e6
+TARGET_DB = 26.0
+GAIN_WINDOWS = ((24.0, 28.0), (25.0, 27.0))
+NAMES = tuple(receiver.figures(receiver.nominal(F_LO)))
+# the gain's dependence on these moves with the condition: the window counts only below a quarter
+# period, which the cold ends reach, and gm and g_o set the tia's loop gain; so the surrogate takes
+# their derivatives at every grid point, gm and g_o to second order, the window to first order
+# because the model's gain has a kink at a quarter period
+LOCAL = tuple(NAMES.index(name) for name in ("window", "gm", "g_o"))
+
+SEED = 868
+CHECKED = 100
+CHUNK = 100_000
+
+# surrogate grid
+GRID_PROCESS = np.linspace(-1.0, 1.0, 21)
+GRID_SUPPLY = np.array([1.14, 1.2, 1.26])
+GRID_TEMPERATURE = np.linspace(-40.0, 85.0, 6)
+
+
+def condition(where):
+    """Process, supply and temperature of a run printed at a corner with --at vdd and temp."""
+    corner, *settings = where.split(" ")
+    process = corner.split("_")[0]
+    found = {}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ValueError(f"garbled setting {setting!r} in run condition {where!r}") from None
+    if process not in PROCESSES or sorted(found) != ["temp", "vdd"]:
+        raise ValueError(f"run condition {where!r} names no process with a supply and a temperature")
+    return PROCESSES[process], found["vdd"], found["temp"]
+
+
+# fit over process, supply and temperature
+
+def basis(process, vdd, temp):
+    """Columns of the fit: 1, p and p^2, each times 1, v, t and v t, with v and t scaled to about +-1."""
+    process, vdd, temp = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (process, vdd, temp)))
+    v = (vdd - TEST_VDD) / (SUPPLY[1] - TEST_VDD)
+    t = (temp - TEST_TEMP) / (TEMPERATURE[1] - TEST_TEMP)
+    columns = []
+    for power in range(3):
+        for term in (np.ones_like(v), v, t, v * t):
+            columns.append(process ** power * term)
+    return np.stack(columns, axis=-1)
+
+
+def fit(runs):
+    """Least-squares coefficients of every parameter over the runs, and each run's residual.
+
+    runs maps a condition as printed ('ss_1v14_m40 vdd=1.14 temp=-40') to its parameters. Every
+    process needs both supply ends at both temperature ends and the test condition.
+    """
+    if not isinstance(runs, dict) or not runs:
+        raise ValueError("no runs to fit")
+    points = np.array([condition(where) for where in runs])
+    needed = {(process, vdd, temp) for process in PROCESSES.values()
+              for vdd, temp in [(v, t) for v in SUPPLY for t in TEMPERATURE] + [(TEST_VDD, TEST_TEMP)]}
+    present = {tuple(point) for point in np.round(points, 6)}
+    if missing := needed - present:
+        raise ValueError(f"the fit lacks runs at {sorted(missing)}")
+
+    values = np.empty((len(runs), len(NAMES)))
+    for row, (where, figures) in enumerate(runs.items()):
+        for column, name in enumerate(NAMES):
+            if name not in figures:
+                raise ValueError(f"the run at {where} lacks {name}")
+            values[row, column] = receiver.check_number(f"{name} at {where}", figures[name], allow_zero=True)
+
+    design = basis(points[:, 0], points[:, 1], points[:, 2])
+    coefficients, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError(f"the runs fix only {rank} of the fit's {design.shape[1]} terms")
+    return coefficients, values - design @ coefficients, points
+
+
+def evaluate(coefficients, process, vdd, temp):
+    """Fitted parameters at each point, one column per name."""
+    return basis(process, vdd, temp) @ coefficients
+
+
+def params_of(values):
+    return receiver.from_figures(dict(zip(NAMES, values)), F_LO)
+
+
+# mismatch
+
+def mismatch_sigma(spread, nominal):
+    """Relative sigma of each parameter, the seeded samples' sigma over the parameter without mismatch.
+
+    Mismatch is applied as a factor, so a part at another corner keeps the relative spread of tt.
+    """
+    relative = []
+    for name in NAMES:
+        try:
+            sigma, value = spread[name]["sigma"], nominal[name]
+        except KeyError as missing:
+            raise ValueError(f"the mismatch samples or the nominal run lack {missing}") from None
+        sigma = receiver.check_number(f"sigma of {name}", sigma, allow_zero=True)
+        value = receiver.check_number(name, value, allow_zero=True)
+        if value == 0 and sigma > 0:
+            raise ValueError(f"{name} is zero without mismatch but spreads by {sigma:g}")
+        relative.append(sigma / value if sigma > 0 else 0.0)
+    return np.array(relative)
+
+
+# sampling
+
+def sample(size, seed, sigma):
+    """Process uniform from ss to ff, independent normal mismatch as a share of each parameter, and a
+    supply and temperature per part.
+
+    Drawn from numpy's default generator in this order: process, mismatch, supply, temperature.
+    """
+    if isinstance(size, bool) or not isinstance(size, (int, np.integer)) or size < 1:
+        raise ValueError(f"population size must be a positive integer, not {size!r}")
+    sigma = np.asarray(sigma, dtype=float)
+    if sigma.ndim != 1 or not np.all(np.isfinite(sigma)) or np.any(sigma < 0):
+        raise ValueError("mismatch sigma must be finite and non-negative")
+    generator = np.random.default_rng(seed)
+    process = generator.uniform(-1.0, 1.0, size)
+    deviation = generator.standard_normal((size, len(sigma))) * sigma
+    vdd = generator.uniform(*SUPPLY, size)
+    temp = generator.uniform(*TEMPERATURE, size)
+    return {"process": process, "deviation": deviation, "vdd": vdd, "temp": temp}
+
+
+def standard_error(share, size):
+    return math.sqrt(share * (1 - share) / size)
+
+
+def size_for(error):
+    """Smallest population whose binomial standard error is at most error for any share."""
+    return math.ceil(0.25 / error ** 2)
+
+
+# a standard error of 0.05% at most, so that every share can be quoted to a tenth of a percent
+SIZE = size_for(0.0005)
+
+
+# tester rule, vectorised
+
+def choose_codes(gains, s11s, target_db=TARGET_DB):
+    """receiver.choose_code on every row: gain nearest target among codes with S11 at the limit or better,
+    the lower code on a tie, -1 where no code qualifies."""
+    gains, s11s = np.asarray(gains, dtype=float), np.asarray(s11s, dtype=float)
+    if gains.ndim != 2 or gains.shape != s11s.shape or gains.shape[1] != receiver.CODES:
+        raise ValueError(f"gains and S11 need one column per code, not shapes {gains.shape} and {s11s.shape}")
+    if not (np.all(np.isfinite(gains)) and np.all(np.isfinite(s11s))):
+        raise ValueError("gains and S11 must be finite")
+    distance = np.where(s11s <= receiver.S11_LIMIT, np.abs(gains - target_db), np.inf)
+    codes = np.argmin(distance, axis=1)
+    return np.where(np.isfinite(distance[np.arange(len(codes)), codes]), codes, -1)
+
+
+# model runs
+
+def table_of(values):
+    table = receiver.code_table(params_of(values))
+    return [(row["gain_db"], row["s11_db"]) for row in table]
+
+
+def gain_of(p, code):
+    result = receiver.solve(p, code)
+    return 20 * math.log10(abs(result["out_i"]) / abs(result["port"]))
+
+
+def tables(values, jobs):
+    """Gain and S11 at every code for each row of parameters, shape (rows, codes, 2)."""
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return np.array(list(pool.map(table_of, values, chunksize=4)))
+
+
+def part_gains(job):
+    values, code = job
+    return gain_of(params_of(values), code)
+
+
+def process_weights(process):
+    """Lower grid index and weight of the upper one for linear interpolation in process."""
+    position = np.interp(process, GRID_PROCESS, np.arange(len(GRID_PROCESS)))
+    lower = np.minimum(np.floor(position).astype(int), len(GRID_PROCESS) - 2)
+    return lower, position - lower
+
+
+class Surrogate:
+    """Code tables of the full model on a grid of process, supply and temperature, splined in process.
+
+    Mismatch enters through derivatives of each code's gain and S11 by the relative change of each
+    parameter, at tt and the test condition, except for the LOCAL parameters.
+    """
+
+    def __init__(self, coefficients, sigma, jobs):
+        test = evaluate(coefficients, GRID_PROCESS, TEST_VDD, TEST_TEMP)
+        process, vdd, temp = np.meshgrid(GRID_PROCESS, GRID_SUPPLY, GRID_TEMPERATURE, indexing="ij")
+        over_range = evaluate(coefficients, process.ravel(), vdd.ravel(), temp.ravel())
+        grid = np.vstack([test, over_range])
+
+        # derivatives by central differences of one sigma
+        centre = evaluate(coefficients, 0.0, TEST_VDD, TEST_TEMP)
+        varied = [index for index, spread in enumerate(sigma) if spread > 0 and index not in LOCAL]
+        steps = []
+        for index in varied:
+            for sign in (1, -1):
+                values = centre.copy()
+                values[index] *= 1 + sign * sigma[index]
+                steps.append(values)
+        local_steps = []
+        for index in LOCAL:
+            for sign in (1, -1):
+                values = grid.copy()
+                values[:, index] *= 1 + sign * sigma[index]
+                local_steps.append(values)
+
+        found = tables(np.vstack([grid, *local_steps, *steps]), jobs)
+        count, rows = len(GRID_PROCESS), len(grid)
+        shape = (len(GRID_PROCESS), len(GRID_SUPPLY), len(GRID_TEMPERATURE), receiver.CODES)
+        self.test = CubicSpline(GRID_PROCESS, found[:count], axis=0)
+        self.over_range = CubicSpline(GRID_PROCESS, found[count:rows, :, 0].reshape(shape), axis=0)
+
+        # first and second derivative of each local parameter at every grid point
+        base = found[:rows]
+        local = np.zeros((rows, len(LOCAL), 2, receiver.CODES, 2))
+        for position, index in enumerate(LOCAL):
+            if sigma[index] == 0:
+                continue
+            plus = found[rows * (1 + 2 * position):rows * (2 + 2 * position)]
+            minus = found[rows * (2 + 2 * position):rows * (3 + 2 * position)]
+            local[:, position, 0] = (plus - minus) / (2 * sigma[index])
+            if index != NAMES.index("window"):
+                local[:, position, 1] = (plus + minus - 2 * base) / sigma[index] ** 2
+        self.local_test = local[:count]
+        self.local_range = np.moveaxis(local[count:, ..., 0].reshape(
+            len(GRID_PROCESS), len(GRID_SUPPLY), len(GRID_TEMPERATURE), len(LOCAL), 2, receiver.CODES), -1, 3)
+
+        self.slope = np.zeros((len(sigma), receiver.CODES, 2))
+        differences = found[rows * (1 + 2 * len(LOCAL)):]
+        for position, index in enumerate(varied):
+            self.slope[index] = (differences[2 * position] - differences[2 * position + 1]) / (2 * sigma[index])
+
+    def local_terms(self, deviation):
+        """Each local parameter's deviation and half its square, (parts, local, 2)."""
+        local = deviation[:, LOCAL]
+        return np.stack([local, local ** 2 / 2], axis=-1)
+
+    def at_test(self, process, deviation):
+        """Gain and S11 at every code at the test condition, each (parts, codes)."""
+        lower, weight = process_weights(process)
+        local = (1 - weight)[:, None, None, None, None] * self.local_test[lower] + weight[:, None, None, None, None] * self.local_test[lower + 1]
+        found = (self.test(process) + np.einsum("pn,nck->pck", deviation, self.slope)
+                 + np.einsum("plo,plock->pck", self.local_terms(deviation), local))
+        return found[..., 0], found[..., 1]
+
+    def range_gains(self, process, deviation, codes):
+        """Gain at each part's code at every grid supply and temperature, (parts, supplies, temperatures)."""
+        parts = np.arange(len(process))
+        lower, weight = process_weights(process)
+        local = ((1 - weight)[:, None, None, None, None] * self.local_range[lower, :, :, codes]
+                 + weight[:, None, None, None, None] * self.local_range[lower + 1, :, :, codes])
+        gains = self.over_range(process)[parts, :, :, codes]
+        gains += np.einsum("plo,pvtlo->pvt", self.local_terms(deviation), local)
+        return gains + (deviation @ self.slope[:, :, 0])[parts, codes][:, None, None]
+
+    def own_gain(self, process, deviation, codes, vdd, temp):
+        """Gain at each part's own supply and temperature, bilinear between grid points."""
+        gains = self.range_gains(process, deviation, codes)
+        v = np.interp(vdd, GRID_SUPPLY, np.arange(len(GRID_SUPPLY)))
+        t = np.interp(temp, GRID_TEMPERATURE, np.arange(len(GRID_TEMPERATURE)))
+        v0 = np.minimum(np.floor(v).astype(int), len(GRID_SUPPLY) - 2)
+        t0 = np.minimum(np.floor(t).astype(int), len(GRID_TEMPERATURE) - 2)
+        dv, dt = v - v0, t - t0
+        parts = np.arange(len(process))
+        return ((1 - dv) * (1 - dt) * gains[parts, v0, t0] + dv * (1 - dt) * gains[parts, v0 + 1, t0]
+                + (1 - dv) * dt * gains[parts, v0, t0 + 1] + dv * dt * gains[parts, v0 + 1, t0 + 1])
+
+
+# the population
+
+def trim(surrogate, parts, windows=GAIN_WINDOWS):
+    """The tester's code for every part at the test condition, and the shares of each window."""
+    size = len(parts["process"])
+    counts = {window: {"test": 0, "held": 0, "own": 0, "lost": {}} for window in windows}
+    codes_found = np.zeros(receiver.CODES + 1, dtype=int)
+    for start in range(0, size, CHUNK):
+        chunk = slice(start, min(start + CHUNK, size))
+        process, deviation = parts["process"][chunk], parts["deviation"][chunk]
+        gains, s11s = surrogate.at_test(process, deviation)
+        codes = choose_codes(gains, s11s)
+        codes_found += np.bincount(codes + 1, minlength=receiver.CODES + 1)
+        found = codes >= 0
+        safe = np.where(found, codes, 0)
+        rows = np.arange(len(codes))
+        chosen = gains[rows, safe]
+        over = surrogate.range_gains(process, deviation, safe).reshape(len(codes), -1)
+        own = surrogate.own_gain(process, deviation, safe, parts["vdd"][chunk], parts["temp"][chunk])
+
+        for window in windows:
+            low, high = window
+            at_test = found & (chosen >= low) & (chosen <= high)
+            held = at_test & np.all((over >= low) & (over <= high), axis=1)
+            tally = counts[window]
+            tally["test"] += int(at_test.sum())
+            tally["held"] += int(held.sum())
+            tally["own"] += int((found & (own >= low) & (own <= high)).sum())
+
+            # where each part lost over the range is furthest out
+            lost = over[at_test & ~held]
+            worst = np.argmax(np.maximum(low - lost, lost - high), axis=1)
+            below = lost[np.arange(len(worst)), worst] < low
+            supply, temperature = np.unravel_index(worst, (len(GRID_SUPPLY), len(GRID_TEMPERATURE)))
+            for key in zip(GRID_SUPPLY[supply], GRID_TEMPERATURE[temperature], np.where(below, "low", "high")):
+                key = (float(key[0]), float(key[1]), str(key[2]))
+                tally["lost"][key] = tally["lost"].get(key, 0) + 1
+    return counts, codes_found
+
+
+def check(surrogate, coefficients, parts, count, jobs):
+    """Largest differences between the surrogate and the full model on the first count parts."""
+    process, deviation = parts["process"][:count], parts["deviation"][:count]
+    vdd, temp = parts["vdd"][:count], parts["temp"][:count]
+    values = evaluate(coefficients, process, TEST_VDD, TEST_TEMP) * (1 + deviation)
+    full = tables(values, jobs)
+    gains, s11s = surrogate.at_test(process, deviation)
+    codes = choose_codes(gains, s11s)
+    full_codes = []
+    for table in full:
+        try:
+            full_codes.append(receiver.choose_code([{"code": code, "gain_db": gain, "s11_db": s11}
+                                                    for code, (gain, s11) in enumerate(table)]))
+        except ValueError:
+            full_codes.append(-1)
+    safe = np.where(codes >= 0, codes, 0)
+
+    # the chosen code over the grid and at each part's own condition
+    jobs_list, grid = [], [(v, t) for v in GRID_SUPPLY for t in GRID_TEMPERATURE]
+    for part in range(count):
+        for v, t in grid + [(vdd[part], temp[part])]:
+            jobs_list.append((evaluate(coefficients, process[part], v, t) * (1 + deviation[part]), int(safe[part])))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        found = np.array(list(pool.map(part_gains, jobs_list, chunksize=8))).reshape(count, len(grid) + 1)
+    over = surrogate.range_gains(process, deviation, safe).reshape(count, -1)
+    own = surrogate.own_gain(process, deviation, safe, vdd, temp)
+
+    near_limit = full[..., 1] >= -20.0
+    return {
+        "parts": count,
+        "gain_test_db": float(np.max(np.abs(gains - full[..., 0]))),
+        "s11_test_db": float(np.max(np.abs(s11s - full[..., 1])[near_limit])) if near_limit.any() else 0.0,
+        "codes_differ": int(np.sum(codes != np.array(full_codes))),
+        "gain_range_db": float(np.max(np.abs(over - found[:, :-1]))),
+        "gain_own_db": float(np.max(np.abs(own - found[:, -1]))),
+    }
+
+
+# record
+
+def percent(count, size):
+    return 100.0 * count / size
+
+
+def corner_lines(params_runs, noise_runs):
+    lines = []
+    for corner in CORNERS:
+        if corner not in params_runs or corner not in noise_runs:
+            raise ValueError(f"no params or params_noise run at {corner}")
+        table = receiver.code_table(receiver.from_figures(params_runs[corner], F_LO))
+        chosen = receiver.choose_code(table)
+        lines += [f"Gain against code at {corner}, LO 868 MHz, tone 5 MHz above (model, the corner's params run):", "",
+                  "| code | gain (dB) | S11 (dB) | Rin (ohm) | noise figure, estimate (dB) |", "|---|---|---|---|---|"]
+        for row in table:
+            code = row["code"]
+            try:
+                nf = noise_runs[corner][f"nf_code{code}_db"]
+            except KeyError:
+                raise ValueError(f"the params_noise run at {corner} lacks nf_code{code}_db") from None
+            label = f"{code} (chosen)" if code == chosen else str(code)
+            lines.append(f"| {label} | {row['gain_db']:.2f} | {row['s11_db']:.1f} | {row['rin_ohm']:.1f} | {nf:.2f} |")
+        lines += ["", f"The model chooses code {chosen} at {corner}: {table[chosen]['gain_db']:.2f} dB.", ""]
+    return lines
+
+
+def fit_lines(coefficients, residuals, values, points, jobs):
+    lines = ["Fit of each parameter over process (ss, tt, ff as -1, 0, 1), supply and temperature, from the "
+             f"{len(points)} params runs at the crossings and the test condition: quadratic in process, and at each "
+             "process linear in supply and temperature with their product.", "",
+             "| parameter | at tt, 1.2 V, 27 C | largest residual | largest residual (% of its largest value) |",
+             "|---|---|---|---|"]
+    centre = evaluate(coefficients, 0.0, TEST_VDD, TEST_TEMP)
+    for index, name in enumerate(NAMES):
+        scale = np.max(np.abs(values[:, index]))
+        worst = np.max(np.abs(residuals[:, index]))
+        share = 100 * worst / scale if scale > 0 else 0.0
+        lines.append(f"| {name} | {centre[index]:.5g} | {worst:.3g} | {share:.3f} |")
+
+    fitted = tables(values - residuals, jobs)
+    measured = tables(values, jobs)
+    error = np.abs(fitted[..., 0] - measured[..., 0])
+    run, code = np.unravel_index(np.argmax(error), error.shape)
+    process, vdd, temp = points[run]
+    lines += ["", f"The model's gain from the fitted parameters differs from its gain from each run's own parameters "
+              f"by {error.max():.3f} dB at most over the {len(points)} runs and {receiver.CODES} codes "
+              f"(code {code} at process {process:+.0f}, {vdd:.2f} V, {temp:.0f} C).", ""]
+    return lines
+
+
+def population_lines(size, seed, sigma, checked, counts, codes_found):
+    lines = [f"Population: {size} parts drawn from numpy's default generator (PCG64) with seed {seed}, in the order "
+             "process, mismatch, supply, temperature. Process is uniform from ss to ff (-1 to 1), and moves the "
+             "transistors, rsil and MIM together as the corners do. Mismatch is normal and independent for each "
+             "parameter as a share of its value, with the sigma of the seeded samples below (signoff sim prints "
+             "their spread and not each sample, so correlations between parameters are left out). Each part has a supply uniform in 1.14 to 1.26 V "
+             "and a temperature uniform in -40 to 85 C. The binomial standard error of a share is "
+             f"{100 * standard_error(0.5, size):.3f}% at most.", "",
+             "The tester measures gain and S11 at every code at 1.2 V and 27 C and applies choose_code (gain nearest "
+             "26 dB among codes with S11 at -10 dB or better). The part then keeps that code. Held over the range "
+             f"means within the window at every grid point of {len(GRID_SUPPLY)} supplies and "
+             f"{len(GRID_TEMPERATURE)} temperatures spanning the range.", "",
+             "| window (dB) | at the test condition (%) | held over the range (%) | at the part's own supply and temperature (%) |",
+             "|---|---|---|---|"]
+    for (low, high), tally in counts.items():
+        lines.append(f"| {low:g} to {high:g} | {percent(tally['test'], size):.1f} | {percent(tally['held'], size):.1f} | "
+                     f"{percent(tally['own'], size):.1f} |")
+    lines += ["", "| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | none |", "|---|---|---|---|---|---|---|---|---|---|",
+              "| parts (%) | " + " | ".join(f"{percent(count, size):.1f}" for count in codes_found[1:]) +
+              f" | {percent(codes_found[0], size):.1f} |", ""]
+
+    for (low, high), tally in counts.items():
+        lost = tally["test"] - tally["held"]
+        if not lost:
+            lines += [f"Every part within {low:g} to {high:g} dB at the test condition stays there over the range.", ""]
+            continue
+        lines += [f"Parts within {low:g} to {high:g} dB at the test condition that leave it over the range "
+                  f"({percent(lost, size):.2f}% of the population), by where each is furthest out:", "",
+                  "| supply (V) | temperature (C) | side | parts (%) |", "|---|---|---|---|"]
+        for (vdd, temp, side), count in sorted(tally["lost"].items(), key=lambda item: -item[1]):
+            lines.append(f"| {vdd:.2f} | {temp:.0f} | {side} | {percent(count, size):.2f} |")
+        lines.append("")
+
+    lines += ["Mismatch sigma of each parameter from the seeded samples at tt_1v20_27, as a share of its value "
+              "without mismatch:", "", "| parameter | sigma (%) |", "|---|---|"]
+    lines += [f"| {name} | {100 * spread:.3g} |" for name, spread in zip(NAMES, sigma)]
+    lines += ["", f"Surrogate against the full model on the first {checked['parts']} parts: gain at the test condition "
+              f"{checked['gain_test_db']:.4f} dB at most over every code, S11 {checked['s11_test_db']:.3f} dB at most where "
+              f"the full model's S11 is -20 dB or above, {checked['codes_differ']} chosen codes differ, gain at the chosen "
+              f"code {checked['gain_range_db']:.4f} dB at most over the range grid and {checked['gain_own_db']:.4f} dB at "
+              "the part's own supply and temperature.", ""]
+    return lines
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m model.population")
+    parser.add_argument("runs", type=Path, help="signoff sim's printed lines of the params and params_noise benches")
+    parser.add_argument("--size", type=int, default=SIZE)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--checked", type=int, default=CHECKED)
+    parser.add_argument("--jobs", type=int, default=3)
+    options = parser.parse_args(argv)
+    if options.jobs < 1 or options.checked < 1 or options.checked > options.size:
+        raise ValueError("--jobs and --checked must be at least 1, and --checked at most --size")
+
+    text = options.runs.read_text()
+    params_runs = records.figures(text, "params")
+    noise_runs = records.figures(text, "params_noise")
+    crossings = {where: values for where, values in params_runs.items() if " vdd=" in where}
+    spread = records.spreads(text, "params")
+    if CORNERS[0] not in spread:
+        raise ValueError(f"no mismatch samples at {CORNERS[0]}")
+    if CORNERS[0] not in params_runs:
+        raise ValueError(f"no params run at {CORNERS[0]}")
+    sigma = mismatch_sigma(spread[CORNERS[0]], params_runs[CORNERS[0]])
+
+    coefficients, residuals, points = fit(crossings)
+    values = residuals + basis(points[:, 0], points[:, 1], points[:, 2]) @ coefficients
+    surrogate = Surrogate(coefficients, sigma, options.jobs)
+    parts = sample(options.size, options.seed, sigma)
+    checked = check(surrogate, coefficients, parts, options.checked, options.jobs)
+    counts, codes_found = trim(surrogate, parts)
+
+    lines = ["", "## Model", "", *corner_lines(params_runs, noise_runs),
+             "## Gain recovery after wake", "",
+             "Not recorded yet: it needs the wake with the LO running from a discharged sleep state.", "",
+             "## Fit", "", *fit_lines(coefficients, residuals, values, points, options.jobs),
+             "## Population trim", "", *population_lines(options.size, options.seed, sigma, checked, counts, codes_found)]
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,256 @@
+import itertools
+
+import numpy as np
+import pytest
+from scipy.interpolate import CubicSpline
+
+from benches import noise, records
+from model import population, receiver
+
+NOMINAL = receiver.figures(receiver.nominal(868e6))
+CONDITIONS = [(process, vdd, temp) for process in ("ss", "tt", "ff")
+              for vdd, temp in [(1.14, -40), (1.14, 85), (1.26, -40), (1.26, 85), (1.2, 27)]]
+CORNER = {"ss": "ss_1v14_m40", "tt": "tt_1v20_27", "ff": "ff_1v26_85"}
+
+
+def known(process, vdd, temp):
+    """Each parameter's nominal value times a factor quadratic in process and bilinear in supply and temperature."""
+    v, t = (vdd - 1.2) / 0.06, (temp - 27) / 58
+    factor = 1 + 0.2 * process - 0.05 * process ** 2 + 0.03 * v - 0.08 * t + 0.01 * v * t + 0.02 * process * t
+    return {name: value * factor for name, value in NOMINAL.items()}
+
+
+def runs(conditions=CONDITIONS):
+    return {f"{CORNER[process]} temp={temp:.1f} vdd={vdd}": known(population.PROCESSES[process], vdd, temp)
+            for process, vdd, temp in conditions}
+
+
+def test_condition_of_a_printed_run():
+    assert population.condition("ss_1v14_m40 temp=-40.0 vdd=1.26") == (-1.0, 1.26, -40.0)
+    assert population.condition("ff_1v26_85 vdd=1.2 temp=27") == (1.0, 1.2, 27.0)
+    for where in ("tt_1v20_27", "tt_1v20_27 temp=27", "xx_1v20_27 temp=27 vdd=1.2", "tt_1v20_27 temp=hot vdd=1.2"):
+        with pytest.raises(ValueError):
+            population.condition(where)
+
+
+def test_fit_recovers_a_known_dependence():
+    coefficients, residuals, points = population.fit(runs())
+    assert len(points) == 15
+    assert np.max(np.abs(residuals)) < 1e-9 * max(abs(value) for value in NOMINAL.values())
+
+    # between the runs, and ss and ff told apart
+    for process, vdd, temp in [(-0.5, 1.17, 0.0), (0.7, 1.25, 60.0), (-1.0, 1.14, -40.0)]:
+        fitted = population.evaluate(coefficients, process, vdd, temp)
+        expected = known(process, vdd, temp)
+        assert fitted == pytest.approx([expected[name] for name in population.NAMES], rel=1e-9, abs=1e-30)
+    ss, ff = (population.evaluate(coefficients, process, 1.2, 27)[population.NAMES.index("gm")] for process in (-1, 1))
+    assert ff / ss == pytest.approx(1.15 / 0.75, rel=1e-9)
+
+
+def test_fit_residual_shows_curvature_at_the_test_condition():
+    # a bump at the centre of each process's rectangle leaves the bilinear fit by 1 / (1 + sum of the
+    # squared interpolation weights of the four ends)
+    found = runs()
+    for where in found:
+        if where.endswith("vdd=1.2"):
+            found[where] = dict(found[where], r_sw=found[where]["r_sw"] * 1.02)
+    _, residuals, points = population.fit(found)
+    column = population.NAMES.index("r_sw")
+    cold = (-40 - 27) / 58
+    hot_weight = -cold / (1 - cold)
+    kept = 1 / (1 + 2 * (hot_weight / 2) ** 2 + 2 * ((1 - hot_weight) / 2) ** 2)
+    centre = np.isclose(points[:, 1], 1.2)
+    bumps = [0.02 * known(process, 1.2, 27)["r_sw"] for process in (-1, 0, 1)]
+    assert residuals[centre, column] == pytest.approx(kept * np.array(bumps), rel=1e-9)
+    assert np.all(residuals[~centre, column] < 0)
+
+
+def test_fit_refuses_missing_and_garbled_runs():
+    with pytest.raises(ValueError, match="lacks runs"):
+        population.fit(runs(CONDITIONS[1:]))
+    with pytest.raises(ValueError):
+        population.fit({})
+    broken = runs()
+    first = next(iter(broken))
+    broken[first] = {name: value for name, value in broken[first].items() if name != "gm"}
+    with pytest.raises(ValueError, match="lacks gm"):
+        population.fit(broken)
+    for bad in (float("nan"), "8.3", -1.0):
+        broken = runs()
+        broken[first] = dict(broken[first], r_sw=bad)
+        with pytest.raises((ValueError, TypeError)):
+            population.fit(broken)
+
+
+def test_sampling_spans_the_ranges_with_the_given_spread():
+    sigma = np.array([0.0, 1.0, 0.02])
+    parts = population.sample(200_000, 5, sigma)
+    again = population.sample(200_000, 5, sigma)
+    assert all(np.array_equal(parts[name], again[name]) for name in parts)
+    assert parts["process"].min() >= -1 and parts["process"].max() <= 1
+    assert np.std(parts["process"]) == pytest.approx(1 / np.sqrt(3), rel=0.01)
+    assert parts["vdd"].min() >= 1.14 and parts["vdd"].max() <= 1.26
+    assert parts["temp"].min() >= -40 and parts["temp"].max() <= 85
+    assert np.mean(parts["temp"]) == pytest.approx(22.5, abs=0.5)
+    assert np.std(parts["deviation"], axis=0) == pytest.approx(sigma, rel=0.01)
+    assert not np.array_equal(population.sample(1000, 6, sigma)["process"], parts["process"][:1000])
+
+
+def test_sampling_refuses_bad_input():
+    for size in (0, -5, 2.5, True):
+        with pytest.raises(ValueError):
+            population.sample(size, 1, [1.0])
+    for sigma in ([-1.0], [float("nan")], [[1.0]]):
+        with pytest.raises(ValueError):
+            population.sample(10, 1, sigma)
+
+
+def test_population_size_for_a_tenth_of_a_percent():
+    assert population.size_for(0.0005) == 1_000_000
+    assert population.standard_error(0.5, 1_000_000) == pytest.approx(0.0005)
+    assert population.standard_error(0.99, 10_000) == pytest.approx(0.000995, rel=1e-3)
+
+
+def table_rows(gains, s11s):
+    return [{"code": code, "gain_db": gain, "s11_db": s11} for code, (gain, s11) in enumerate(zip(gains, s11s))]
+
+
+def test_vectorised_choice_is_the_tester_rule():
+    generator = np.random.default_rng(3)
+    gains = np.sort(generator.uniform(22, 30, (500, 8)), axis=1)
+    s11s = generator.uniform(-30, -5, (500, 8))
+    codes = population.choose_codes(gains, s11s)
+    for row, code in enumerate(codes):
+        try:
+            expected = receiver.choose_code(table_rows(gains[row], s11s[row]))
+        except ValueError:
+            expected = -1
+        assert code == expected
+
+
+def test_vectorised_choice_in_both_orders_and_ties():
+    s11 = np.full((1, 8), -20.0)
+    rising = np.array([[23.0, 24.0, 25.0, 25.8, 26.5, 27.0, 28.0, 29.0]])
+    assert population.choose_codes(rising, s11)[0] == 3
+    assert population.choose_codes(rising[:, ::-1], s11)[0] == 4
+    tie = np.array([[25.5, 26.5, 27.0, 28.0, 29.0, 30.0, 31.0, 32.0]])
+    assert population.choose_codes(tie, s11)[0] == 0
+    unmatched = s11.copy()
+    unmatched[0, 3] = -9.0
+    assert population.choose_codes(rising, unmatched)[0] == 4
+    assert population.choose_codes(rising, np.full((1, 8), -5.0))[0] == -1
+
+
+def test_vectorised_choice_refuses_garbled_tables():
+    with pytest.raises(ValueError):
+        population.choose_codes(np.zeros((2, 7)), np.zeros((2, 7)))
+    with pytest.raises(ValueError):
+        population.choose_codes(np.zeros((2, 8)), np.zeros((3, 8)))
+    with pytest.raises(ValueError):
+        population.choose_codes(np.full((1, 8), np.nan), np.full((1, 8), -20.0))
+
+
+def fake_surrogate(test_gain, over_range):
+    """A surrogate whose gain at the test condition and over the grid are given, S11 always -20 dB."""
+    surrogate = object.__new__(population.Surrogate)
+    codes = np.arange(8)
+    grid = np.broadcast_to(over_range[..., None] + (codes - 4), (len(population.GRID_PROCESS), *over_range.shape, 8))
+    surrogate.over_range = CubicSpline(population.GRID_PROCESS, np.array(grid), axis=0)
+    table = np.stack([np.broadcast_to(test_gain + codes - 4, (len(population.GRID_PROCESS), 8)),
+                      np.full((len(population.GRID_PROCESS), 8), -20.0)], axis=-1)
+    surrogate.test = CubicSpline(population.GRID_PROCESS, table, axis=0)
+    surrogate.slope = np.zeros((len(population.NAMES), 8, 2))
+    surrogate.slope[0, :, 0] = 1.0
+    local = len(population.LOCAL)
+    surrogate.local_test = np.zeros((len(population.GRID_PROCESS), local, 2, 8, 2))
+    surrogate.local_range = np.zeros((*np.shape(grid), local, 2))
+    return surrogate
+
+
+def shifts(*offsets):
+    """Mismatch that moves every code's gain by each offset, through the first parameter's slope."""
+    deviation = np.zeros((len(offsets), len(population.NAMES)))
+    deviation[:, 0] = offsets
+    return deviation
+
+
+def test_own_gain_is_bilinear_in_supply_and_temperature():
+    supply, temperature = np.meshgrid(population.GRID_SUPPLY, population.GRID_TEMPERATURE, indexing="ij")
+    over = 26 + 10 * (supply - 1.2) + 0.01 * (temperature - 27)
+    surrogate = fake_surrogate(26.0, over)
+    parts = {"process": np.array([0.3, -0.6]), "deviation": shifts(0.0, 0.5)}
+    own = surrogate.own_gain(parts["process"], parts["deviation"], np.array([4, 6]), np.array([1.17, 1.25]), np.array([-30.0, 70.0]))
+    assert own == pytest.approx([26 + 10 * -0.03 + 0.01 * -57, 26 + 10 * 0.05 + 0.01 * 43 + 2 + 0.5], abs=1e-9)
+
+
+def test_trim_shares_and_where_parts_are_lost():
+    supply, temperature = np.meshgrid(population.GRID_SUPPLY, population.GRID_TEMPERATURE, indexing="ij")
+    # gain falls by 1.8 dB from 85 C to -40 C at 1.14 V and by 1 dB elsewhere
+    over = 26 + np.where(supply < 1.15, 1.8, 1.0) * (temperature - 85) / 125
+    surrogate = fake_surrogate(26.0, over)
+
+    # each code steps 1 dB and mismatch adds to every code alike, so the parts trim to 26, 25.5 (a tie
+    # with 26.5 goes to the lower code), 25.9 and 29 dB
+    parts = {"process": np.zeros(4), "deviation": shifts(0.0, 1.5, -0.1, 7.0),
+             "vdd": np.full(4, 1.2), "temp": np.full(4, 85.0)}
+    counts, codes = population.trim(surrogate, parts, windows=((24.0, 28.0), (25.0, 27.0)))
+    assert list(codes) == [0, 1, 0, 1, 0, 2, 0, 0, 0]
+    wide, narrow = counts[(24.0, 28.0)], counts[(25.0, 27.0)]
+    assert (wide["test"], wide["held"], wide["own"]) == (3, 2, 3)
+    assert wide["lost"] == {(1.14, -40.0, "low"): 1}
+    assert (narrow["test"], narrow["held"], narrow["own"]) == (3, 0, 3)
+    assert sum(narrow["lost"].values()) == 3 and narrow["lost"][(1.14, -40.0, "low")] == 3
+
+
+@pytest.mark.parametrize("low_drop, high_rise, expected", [(2.5, 2.2, (1.14, -40.0, "low")), (2.2, 2.5, (1.26, 85.0, "high"))])
+def test_trim_blames_the_condition_furthest_out(low_drop, high_rise, expected):
+    over = np.full((len(population.GRID_SUPPLY), len(population.GRID_TEMPERATURE)), 26.0)
+    over[0, 0] -= low_drop
+    over[-1, -1] += high_rise
+    parts = {"process": np.zeros(1), "deviation": shifts(0.0), "vdd": np.full(1, 1.2), "temp": np.full(1, 27.0)}
+    counts, _ = population.trim(fake_surrogate(26.0, over), parts, windows=((24.0, 28.0),))
+    assert counts[(24.0, 28.0)]["lost"] == {expected: 1}
+
+
+def test_mismatch_spread_of_printed_samples():
+    text = ("params tt_1v20_27: r_sw=8.2648\n"
+            "params tt_1v20_27 mismatch: r_sw=8.2592..8.3008(sigma 0.0294), c_rf=2.982e-13..2.983e-13(sigma 6.93e-17), c_dac7=0\n")
+    spread = records.spreads(text, "params")["tt_1v20_27"]
+    assert spread["r_sw"] == {"low": 8.2592, "high": 8.3008, "sigma": 0.0294}
+    assert spread["c_rf"]["sigma"] == pytest.approx(6.93e-17)
+    assert spread["c_dac7"] == {"low": 0.0, "high": 0.0, "sigma": 0.0}
+    with pytest.raises(ValueError, match="lack"):
+        population.mismatch_sigma(spread, NOMINAL)
+
+
+def test_mismatch_sigma_is_a_share_of_the_nominal_value():
+    spread = {name: {"low": value, "high": value, "sigma": 0.01 * value} for name, value in NOMINAL.items()}
+    spread["gm"]["sigma"] = 0.0
+    sigma = population.mismatch_sigma(spread, NOMINAL)
+    expected = [0.0 if name == "gm" or NOMINAL[name] == 0 else 0.01 for name in population.NAMES]
+    assert sigma == pytest.approx(expected, rel=1e-12)
+    zero = dict(NOMINAL, c_rf=0.0)
+    with pytest.raises(ValueError, match="zero without mismatch"):
+        population.mismatch_sigma(spread, zero)
+    with pytest.raises(ValueError):
+        population.mismatch_sigma(dict(spread, r_sw={"low": 1, "high": 2, "sigma": float("nan")}), NOMINAL)
+
+
+def test_mismatch_spread_refuses_garbled_lines():
+    with pytest.raises(ValueError, match="garbled"):
+        records.spreads("params tt_1v20_27 mismatch: r_sw=8.25..(sigma 0.03)\n", "params")
+    with pytest.raises(ValueError, match="garbled"):
+        records.spreads("params tt_1v20_27 mismatch: r_sw=8.2 and 4 more\n", "params")
+    with pytest.raises(ValueError, match="no mismatch"):
+        records.spreads("params tt_1v20_27: r_sw=8.2648\n", "params")
+
+
+def test_noise_runs_split_by_code():
+    log = "head\nnoise_run_code 0\nonoise_spectrum = 1e-8\nnoise_run_code 7\nonoise_spectrum = 2e-8\n"
+    runs = noise.split_runs(log)
+    assert [code for code, _ in runs] == [0, 7]
+    assert noise.device_noise(runs[1][1]) == {"spectrum": 2e-8}
+    assert noise.split_runs("no marks at all\n") == []
+    for mark in ("x", "8"):
+        with pytest.raises(Exception, match="garbled"):
+            noise.split_runs(f"noise_run_code {mark}\nonoise_spectrum = 1e-8\n")

@@ -108,6 +108,7 @@ make test     # what CI runs: signoff run on every configuration in signoff/, th
 make corners  # records: codes 0, 4 and 7 at each corner, eight mismatch samples, oxide stress
 make crossed  # records: block runs at the crossings of process, supply, temperature and passives
 make wake     # records: the wake testbench at every corner from both rails
+make model    # records: the model's parameters over process, supply, temperature and mismatch, and the population trim
 ```
 
 `make typ` netlists the schematics, draws the tia and runs the rx testbench at the typical corner,
