@@ -109,6 +109,7 @@ make corners  # records: codes 0, 4 and 7 at each corner, eight mismatch samples
 make crossed  # records: block runs at the crossings of process, supply, temperature and passives
 make wake     # records: the wake testbench at every corner from both rails
 make datasheet  # doc/datasheet.rst and its plots from the last sign-off and the records
+make model    # records: the model's parameters over process, supply, temperature and mismatch, and the population trim
 ```
 
 `make datasheet` reads the folder of the last `signoff run` (`SIGNOFF`, default `build/signoff/temrix`,
