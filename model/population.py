@@ -105,41 +105,64 @@ def params_of(values):
 
 # mismatch
 
-def mismatch_sigma(spread, nominal):
-    """Relative sigma of each parameter, the seeded samples' sigma over the parameter without mismatch.
+def mismatch_deviations(samples, nominal):
+    """Each seeded sample's parameters as shares of their values without mismatch, one row per sample.
 
     Mismatch is applied as a factor, so a part at another corner keeps the relative spread of tt.
     """
-    relative = []
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} mismatch samples are too few for a spread")
+    rows = []
+    for where, values in samples.items():
+        row = []
+        for name in NAMES:
+            try:
+                value = receiver.check_number(name, nominal[name], allow_zero=True)
+                varied = receiver.check_number(f"{name} of {where}", values[name], allow_zero=True)
+            except KeyError as missing:
+                raise ValueError(f"the mismatch sample {where} or the nominal run lacks {missing}") from None
+            if value == 0 and varied != 0:
+                raise ValueError(f"{name} is zero without mismatch but {varied:g} in {where}")
+            row.append(varied / value - 1 if value else 0.0)
+        rows.append(row)
+    return np.array(rows)
+
+
+def check_spread(samples, spread, digits=5):
+    """The samples read from their run folders must span what signoff printed for the same run."""
     for name in NAMES:
-        try:
-            sigma, value = spread[name]["sigma"], nominal[name]
-        except KeyError as missing:
-            raise ValueError(f"the mismatch samples or the nominal run lack {missing}") from None
-        sigma = receiver.check_number(f"sigma of {name}", sigma, allow_zero=True)
-        value = receiver.check_number(name, value, allow_zero=True)
-        if value == 0 and sigma > 0:
-            raise ValueError(f"{name} is zero without mismatch but spreads by {sigma:g}")
-        relative.append(sigma / value if sigma > 0 else 0.0)
-    return np.array(relative)
+        found = [values[name] for values in samples.values()]
+        for printed, value in ((spread[name]["low"], min(found)), (spread[name]["high"], max(found))):
+            if not math.isclose(printed, value, rel_tol=10.0 ** (1 - digits), abs_tol=1e-30):
+                raise ValueError(f"the sample folders give {name} from {min(found):g} to {max(found):g}, "
+                                 f"but signoff printed {spread[name]['low']:g} to {spread[name]['high']:g}")
+
+
+def spread_of(deviations):
+    """Sigma of each parameter's share over the samples."""
+    return np.std(np.asarray(deviations, dtype=float), axis=0, ddof=1)
 
 
 # sampling
 
-def sample(size, seed, sigma):
-    """Process uniform from ss to ff, independent normal mismatch as a share of each parameter, and a
+def sample(size, seed, deviations):
+    """Process uniform from ss to ff, normal mismatch with the covariance of the seeded samples, and a
     supply and temperature per part.
 
+    Each part's mismatch is a random combination of the samples' centred deviations, so parameters
+    that move together in the block runs (the four windows, r_sw and the gate levels) move together here.
     Drawn from numpy's default generator in this order: process, mismatch, supply, temperature.
     """
     if isinstance(size, bool) or not isinstance(size, (int, np.integer)) or size < 1:
         raise ValueError(f"population size must be a positive integer, not {size!r}")
-    sigma = np.asarray(sigma, dtype=float)
-    if sigma.ndim != 1 or not np.all(np.isfinite(sigma)) or np.any(sigma < 0):
-        raise ValueError("mismatch sigma must be finite and non-negative")
+    deviations = np.asarray(deviations, dtype=float)
+    if deviations.ndim != 2 or deviations.shape[0] < 2 or not np.all(np.isfinite(deviations)):
+        raise ValueError("mismatch deviations must be a finite table of at least two samples")
+    count = deviations.shape[0]
+    centred = deviations - deviations.mean(axis=0)
     generator = np.random.default_rng(seed)
     process = generator.uniform(-1.0, 1.0, size)
-    deviation = generator.standard_normal((size, len(sigma))) * sigma
+    deviation = generator.standard_normal((size, count)) @ centred / math.sqrt(count - 1)
     vdd = generator.uniform(*SUPPLY, size)
     temp = generator.uniform(*TEMPERATURE, size)
     return {"process": process, "deviation": deviation, "vdd": vdd, "temp": temp}
@@ -423,12 +446,13 @@ def fit_lines(coefficients, residuals, values, points, jobs):
     return lines
 
 
-def population_lines(size, seed, sigma, checked, counts, codes_found):
+def population_lines(size, seed, sigma, samples, checked, counts, codes_found):
     lines = [f"Population: {size} parts drawn from numpy's default generator (PCG64) with seed {seed}, in the order "
              "process, mismatch, supply, temperature. Process is uniform from ss to ff (-1 to 1), and moves the "
-             "transistors, rsil and MIM together as the corners do. Mismatch is normal and independent for each "
-             "parameter as a share of its value, with the sigma of the seeded samples below (signoff sim prints "
-             "their spread and not each sample, so correlations between parameters are left out). Each part has a supply uniform in 1.14 to 1.26 V "
+             "transistors, rsil and MIM together as the corners do. Mismatch is normal, a share of each parameter's "
+             f"value, with the covariance of the {samples} seeded samples of the params bench at {CORNERS[0]}, each "
+             "read from its own run's output, so that parameters which move together there move together in the "
+             "population. Its sigma is listed below. Each part has a supply uniform in 1.14 to 1.26 V "
              "and a temperature uniform in -40 to 85 C. The binomial standard error of a share is "
              f"{100 * standard_error(0.5, size):.3f}% at most.", "",
              "The tester measures gain and S11 at every code at 1.2 V and 27 C and applies choose_code (gain nearest "
@@ -470,6 +494,7 @@ def population_lines(size, seed, sigma, checked, counts, codes_found):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m model.population")
     parser.add_argument("runs", type=Path, help="signoff sim's printed lines of the params and params_noise benches")
+    parser.add_argument("--samples", type=Path, required=True, help="signoff sim's folder of the params mismatch runs")
     parser.add_argument("--size", type=int, default=SIZE)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--checked", type=int, default=CHECKED)
@@ -487,12 +512,16 @@ def main(argv):
         raise ValueError(f"no mismatch samples at {CORNERS[0]}")
     if CORNERS[0] not in params_runs:
         raise ValueError(f"no params run at {CORNERS[0]}")
-    sigma = mismatch_sigma(spread[CORNERS[0]], params_runs[CORNERS[0]])
+    samples = {where: values for where, values in records.bench_runs(options.samples).items()
+               if where.startswith(f"{CORNERS[0]} sample=")}
+    check_spread(samples, spread[CORNERS[0]])
+    deviations = mismatch_deviations(samples, params_runs[CORNERS[0]])
+    sigma = spread_of(deviations)
 
     coefficients, residuals, points = fit(crossings)
     values = residuals + basis(points[:, 0], points[:, 1], points[:, 2]) @ coefficients
     surrogate = Surrogate(coefficients, sigma, options.jobs)
-    parts = sample(options.size, options.seed, sigma)
+    parts = sample(options.size, options.seed, deviations)
     checked = check(surrogate, coefficients, parts, options.checked, options.jobs)
     counts, codes_found = trim(surrogate, parts)
 
@@ -500,7 +529,7 @@ def main(argv):
              "## Gain recovery after wake", "",
              "Not recorded yet: it needs the wake with the LO running from a discharged sleep state.", "",
              "## Fit", "", *fit_lines(coefficients, residuals, values, points, options.jobs),
-             "## Population trim", "", *population_lines(options.size, options.seed, sigma, checked, counts, codes_found)]
+             "## Population trim", "", *population_lines(options.size, options.seed, sigma, len(samples), checked, counts, codes_found)]
     print("\n".join(lines))
     return 0
 

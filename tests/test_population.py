@@ -82,27 +82,39 @@ def test_fit_refuses_missing_and_garbled_runs():
             population.fit(broken)
 
 
-def test_sampling_spans_the_ranges_with_the_given_spread():
-    sigma = np.array([0.0, 1.0, 0.02])
-    parts = population.sample(200_000, 5, sigma)
-    again = population.sample(200_000, 5, sigma)
+def samples_with(sigma, count=400, seed=11):
+    """Deviation rows whose spread is sigma, with the last two parameters moving together."""
+    rows = np.random.default_rng(seed).standard_normal((count, len(sigma))) * sigma
+    rows[:, -1] = rows[:, -2] * sigma[-1] / sigma[-2]
+    return rows
+
+
+def test_sampling_spans_the_ranges_with_the_samples_spread_and_correlation():
+    sigma = np.array([0.0, 1.0, 0.02, 0.05])
+    deviations = samples_with(sigma)
+    parts = population.sample(200_000, 5, deviations)
+    again = population.sample(200_000, 5, deviations)
     assert all(np.array_equal(parts[name], again[name]) for name in parts)
     assert parts["process"].min() >= -1 and parts["process"].max() <= 1
     assert np.std(parts["process"]) == pytest.approx(1 / np.sqrt(3), rel=0.01)
     assert parts["vdd"].min() >= 1.14 and parts["vdd"].max() <= 1.26
     assert parts["temp"].min() >= -40 and parts["temp"].max() <= 85
     assert np.mean(parts["temp"]) == pytest.approx(22.5, abs=0.5)
-    assert np.std(parts["deviation"], axis=0) == pytest.approx(sigma, rel=0.01)
-    assert not np.array_equal(population.sample(1000, 6, sigma)["process"], parts["process"][:1000])
+    assert np.std(parts["deviation"], axis=0) == pytest.approx(population.spread_of(deviations), rel=0.01)
+    assert population.spread_of(deviations)[1:] == pytest.approx(sigma[1:], rel=0.1)
+    assert np.corrcoef(parts["deviation"][:, 2], parts["deviation"][:, 3])[0, 1] == pytest.approx(1.0, abs=1e-9)
+    assert abs(np.corrcoef(parts["deviation"][:, 1], parts["deviation"][:, 2])[0, 1]) < 0.15
+    assert not np.array_equal(population.sample(1000, 6, deviations)["process"], parts["process"][:1000])
 
 
 def test_sampling_refuses_bad_input():
+    deviations = samples_with(np.array([0.01, 0.02]))
     for size in (0, -5, 2.5, True):
         with pytest.raises(ValueError):
-            population.sample(size, 1, [1.0])
-    for sigma in ([-1.0], [float("nan")], [[1.0]]):
+            population.sample(size, 1, deviations)
+    for bad in ([0.01, 0.02], [[0.01, 0.02]], [[0.01, float("nan")], [0.0, 0.0]]):
         with pytest.raises(ValueError):
-            population.sample(10, 1, sigma)
+            population.sample(10, 1, bad)
 
 
 def test_population_size_for_a_tenth_of_a_percent():
@@ -219,21 +231,41 @@ def test_mismatch_spread_of_printed_samples():
     assert spread["r_sw"] == {"low": 8.2592, "high": 8.3008, "sigma": 0.0294}
     assert spread["c_rf"]["sigma"] == pytest.approx(6.93e-17)
     assert spread["c_dac7"] == {"low": 0.0, "high": 0.0, "sigma": 0.0}
-    with pytest.raises(ValueError, match="lack"):
-        population.mismatch_sigma(spread, NOMINAL)
 
 
-def test_mismatch_sigma_is_a_share_of_the_nominal_value():
-    spread = {name: {"low": value, "high": value, "sigma": 0.01 * value} for name, value in NOMINAL.items()}
-    spread["gm"]["sigma"] = 0.0
-    sigma = population.mismatch_sigma(spread, NOMINAL)
-    expected = [0.0 if name == "gm" or NOMINAL[name] == 0 else 0.01 for name in population.NAMES]
-    assert sigma == pytest.approx(expected, rel=1e-12)
-    zero = dict(NOMINAL, c_rf=0.0)
+def sample_runs(shares):
+    return {f"tt_1v20_27 sample={k}": {name: value * (1 + share) for name, value in NOMINAL.items()}
+            for k, share in enumerate(shares)}
+
+
+def test_mismatch_deviations_are_shares_of_the_nominal_value():
+    samples = sample_runs([0.01, -0.03])
+    samples["tt_1v20_27 sample=1"]["gm"] = NOMINAL["gm"]
+    deviations = population.mismatch_deviations(samples, NOMINAL)
+    gm = population.NAMES.index("gm")
+    expected = [[0.0 if NOMINAL[name] == 0 else share for name in population.NAMES] for share in (0.01, -0.03)]
+    expected[1][gm] = 0.0
+    assert deviations == pytest.approx(np.array(expected), abs=1e-12)
+    assert population.spread_of(deviations)[gm] == pytest.approx(0.01 / np.sqrt(2), rel=1e-9)
     with pytest.raises(ValueError, match="zero without mismatch"):
-        population.mismatch_sigma(spread, zero)
-    with pytest.raises(ValueError):
-        population.mismatch_sigma(dict(spread, r_sw={"low": 1, "high": 2, "sigma": float("nan")}), NOMINAL)
+        population.mismatch_deviations(samples, dict(NOMINAL, c_rf=0.0))
+    with pytest.raises(ValueError, match="lacks"):
+        population.mismatch_deviations({where: {name: value for name, value in values.items() if name != "r_sw"}
+                                        for where, values in samples.items()}, NOMINAL)
+    with pytest.raises(ValueError, match="too few"):
+        population.mismatch_deviations(sample_runs([0.01]), NOMINAL)
+    with pytest.raises((ValueError, TypeError)):
+        population.mismatch_deviations({**samples, "tt_1v20_27 sample=2": dict(NOMINAL, r_sw=float("nan"))}, NOMINAL)
+
+
+def test_samples_must_match_the_printed_spread():
+    samples = sample_runs([0.01, -0.03, 0.002])
+    spread = {name: {"low": min(v[name] for v in samples.values()), "high": max(v[name] for v in samples.values()),
+                     "sigma": 0.0} for name in population.NAMES}
+    population.check_spread(samples, spread)
+    spread["r_sw"] = dict(spread["r_sw"], high=spread["r_sw"]["high"] * 1.001)
+    with pytest.raises(ValueError, match="r_sw"):
+        population.check_spread(samples, spread)
 
 
 def test_mismatch_spread_refuses_garbled_lines():
