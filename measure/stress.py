@@ -49,3 +49,20 @@ def worst(stresses):
             if name not in found or value > found[name][0]:
                 found[name] = (value, device, time)
     return {name: found[name] for name in PAIRS}
+
+
+def largest_to_ground(t, voltages, nets):
+    """The largest |v| of the given nets over the record, with its net and time; ties go to the first net."""
+    nets = list(nets)
+    if not nets:
+        raise ValueError("no nets given")
+    t = time_axis(t)
+    ground = np.zeros(t.size)
+    found = None
+    for net in nets:
+        if net not in voltages:
+            raise ValueError(f"no waveform for {net}")
+        value, time = peak_difference(t, voltages[net], ground)
+        if found is None or value > found[0]:
+            found = (value, net, time)
+    return found

@@ -5,7 +5,7 @@ import pytest
 
 from benches import stress as bench
 from measure.netlist import Device
-from measure.stress import device_stress, peak_difference, worst
+from measure.stress import device_stress, largest_to_ground, peak_difference, worst
 
 T = np.linspace(0, 10e-9, 2001)
 F = 1e9
@@ -95,3 +95,21 @@ def test_figures_of_a_labelled_window_carry_the_label():
     assert found["worst_settled_margin_v"] == pytest.approx(bench.RATING_V - 1.6, abs=1e-3)
     assert "mixer_vgb_max_v" not in found
     assert lines[3].startswith("mixer switches, settled: vgb 1.600 V at x.m0, 0.25 ns, within")
+
+
+def test_largest_to_ground_in_either_order():
+    nets = switch_nets()
+    voltages = {"gate": nets["g"], "drain": nets["d"]}
+    for order in (["gate", "drain"], ["drain", "gate"]):
+        value, net, time = largest_to_ground(T, voltages, order)
+        assert (net, value) == ("gate", pytest.approx(1.6, abs=1e-3))
+        assert time == pytest.approx(0.25e-9, abs=0.01e-9)
+    undershoot = {"low": -1.3 + 0 * T, "high": 1.2 + 0 * T}
+    assert largest_to_ground(T, undershoot, ["high", "low"])[:2] == (pytest.approx(1.3), "low")
+
+
+def test_largest_to_ground_refuses_a_missing_net():
+    with pytest.raises(ValueError, match="no waveform"):
+        largest_to_ground(T, {"gate": switch_nets()["g"]}, ["gate", "drain"])
+    with pytest.raises(ValueError):
+        largest_to_ground(T, {}, [])
