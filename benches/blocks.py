@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from benches import simulate
-from measure import waves
+from measure import recovery, waves
 
 F_BLOCK = 5e6
 C_LOAD = 0.5e-12
@@ -171,3 +171,88 @@ def conduction_window(gates, v_t):
     """Each switch's share of the period with its gate above the switch threshold."""
     shares = [float(np.mean(gate > v_t)) for gate in gates]
     return float(np.mean(shares)), shares
+
+
+# wake block runs
+WAKE_STEP = 10e-9
+WAKE_EDGE = 100e-12
+WAKE_TAIL = 50e-9
+CM_STOP = 400e-9
+GATE_STOP = 300e-9
+BLOCK_STOP = 1000e-9
+
+
+def enable_source():
+    return f"ven en 0 pwl(0 0 {WAKE_STEP} 0 {WAKE_STEP + WAKE_EDGE} {{vdd}})"
+
+
+def wake_run(lines, name, saved, stop, uic=True):
+    deck = "\n".join([*lines, ".control", f"save {' '.join(saved)}",
+                      f"tran 20p {stop} 0 200p{' uic' if uic else ''}",
+                      "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saved)}", ".endc"])
+    simulate.run(deck, name)
+    return waves.read_wrdata(simulate.corner()["dir"] / f"{name}.txt", saved)
+
+
+def gate_bias(v_bb):
+    """Time constant of each switch gate's bias after en, from discharged, the drivers' outputs held low.
+
+    The gates settle to vgb through their rppd into the coupling capacitors, with the mixer as load.
+    """
+    gates = [f"v(g{k})" for k in range(4)]
+    t, wave = wake_run([
+        simulate.deck_head("* gate bias wake block run"),
+        "vdda vdda 0 {vdd}", enable_source(),
+        *[f"vd{k} d{k} 0 0" for k in range(4)],
+        "xbias vdda 0 en d0 d1 d2 d3 g0 g1 g2 g3 sw_bias",
+        "xmix rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
+        f"vbb ip 0 {v_bb}", "rbbn in ip 1", "rbqp qp ip 1", "rbqn qn ip 1", "rrfp rfp ip 1", "rrfn rfn ip 1",
+    ], "block_gate_wake", gates, GATE_STOP)
+    constants = [recovery.time_constant(t, wave[gate], WAKE_STEP, WAKE_TAIL) for gate in gates]
+    tau, phase = recovery.slowest(constants)
+    return {"tau_gate": tau, "gate_phase": phase, "v_gate": float(np.mean([wave[gate][-1] for gate in gates]))}
+
+
+def tia_common_mode(code):
+    """Time constant of the tia output common mode after en, from discharged, with bb_cap and the output loads.
+
+    The overshoot as the outputs slew up through Rf counts in the time constant.
+    """
+    saved = ["v(bbip)", "v(bbin)"]
+    t, wave = wake_run([
+        simulate.deck_head("* tia common mode wake block run"),
+        "vdda vdda 0 {vdd}", enable_source(), trim_sources(code),
+        "xbb ip in qp qn 0 bb_cap",
+        "xtiai vdda 0 en trim0 trim1 trim2 ip in bbip bbin bbip bbin tia",
+        "xtiaq vdda 0 en trim0 trim1 trim2 qp qn bbqp bbqn bbqp bbqn tia",
+        output_loads(),
+    ], "block_tia_wake", saved, CM_STOP)
+    common = (wave["v(bbip)"] + wave["v(bbin)"]) / 2
+    return {"tau_cm": recovery.time_constant(t, common, WAKE_STEP, WAKE_TAIL), "v_cm": float(common[-1])}
+
+
+def dc_blocks(code, v_on):
+    """Time constant of the board's DC blocks recharging through the switches into the tia inputs.
+
+    The tias start at their operating point, the rf pins held at 0 V until every switch gate steps to
+    its on level at once, which connects each pin to all four baseband nodes as the four phases do in
+    turn.
+    """
+    saved = ["v(rfp)", "v(rfn)"]
+    t, wave = wake_run([
+        simulate.deck_head("* dc block wake block run"),
+        f'.include "{simulate.ROOT / "benches/board.spice"}"',
+        "vdda vdda 0 {vdd}", "ven en 0 {vdd}", trim_sources(code),
+        "rport port 0 50",
+        "xboard port rfp rfn board",
+        *[f"vg{k} g{k} 0 pwl(0 0 {WAKE_STEP} 0 {WAKE_STEP + WAKE_EDGE} {v_on})" for k in range(4)],
+        "xmix rfp rfn g0 g1 g2 g3 ip in qp qn 0 mixer",
+        "xbb ip in qp qn 0 bb_cap",
+        "xtiai vdda 0 en trim0 trim1 trim2 ip in bbip bbin bbip bbin tia",
+        "xtiaq vdda 0 en trim0 trim1 trim2 qp qn bbqp bbqn bbqp bbqn tia",
+        output_loads(),
+        # the operating point is found with the pins held, which the transient then releases
+        ".ic v(rfp)=0 v(rfn)=0",
+    ], "block_dc_blocks", saved, BLOCK_STOP, uic=False)
+    pins = (wave["v(rfp)"] + wave["v(rfn)"]) / 2
+    return {"tau_blocks": recovery.time_constant(t, pins, WAKE_STEP, WAKE_TAIL), "v_pins": float(pins[-1])}
