@@ -79,7 +79,8 @@ corners: tools netlist core
 wake: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; } 2>&1 | tee records/wake.txt
+	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; \
+	  signoff sim $(CONFIG) recovery --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85; } 2>&1 | tee records/wake.txt
 
 # the tester's sweep of all eight codes on transistors; a failed run leaves no record
 trim: tools netlist core

@@ -36,13 +36,14 @@ def port_source(tones_at):
     return lines
 
 
-def deck(f_lo, code, tones_at, stop, name, saved=NAMES):
+def deck(f_lo, code, tones_at, stop, name, saved=NAMES, enable=None, discharged=False):
+    """The whole receiver's deck; enable replaces the steady en source, and discharged starts every node at 0 V."""
     t_clock = 1 / (2 * f_lo)
     lines = [
         simulate.deck_head(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}"),
         f'.include "{simulate.ROOT / "spice/temrix_rx.spice"}"',
         f'.include "{simulate.ROOT / "benches/board.spice"}"',
-        "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", "ven en 0 {vdd}",
+        "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", enable or "ven en 0 {vdd}",
         blocks.trim_sources(code),
         f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {t_clock / 2 - 50e-12} {t_clock})",
         "rclk clk lo2x 50",
@@ -54,7 +55,7 @@ def deck(f_lo, code, tones_at, stop, name, saved=NAMES):
         blocks.output_loads(),
         ".control",
         f"save {' '.join(saved)}",
-        f"tran 5p {stop} 0 20p",
+        f"tran 5p {stop} 0 20p{' uic' if discharged else ''}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt {' '.join(saved)}",
@@ -63,8 +64,8 @@ def deck(f_lo, code, tones_at, stop, name, saved=NAMES):
     return "\n".join(lines)
 
 
-def simulate_receiver(f_lo, code, tones_at, stop, name, saved=NAMES):
-    simulate.run(deck(f_lo, code, tones_at, stop, name, saved), name)
+def simulate_receiver(f_lo, code, tones_at, stop, name, saved=NAMES, enable=None, discharged=False, minutes=60):
+    simulate.run(deck(f_lo, code, tones_at, stop, name, saved, enable, discharged), name, minutes)
     return waves.read_wrdata(simulate.corner()["dir"] / f"{name}.txt", saved)
 
 

@@ -9,10 +9,10 @@ HORIZON = 100
 
 
 def settled_fraction(t, taus):
-    """Share of the final gain at t after en, each mechanism a single pole of its own time constant.
+    """Share of the final gain at t after en, G(t) / G = prod_k (1 - exp(-t / tau_k)).
 
-    The switch gate bias, the tia common mode and the DC blocks each hold the gain back by the share of
-    their step still to go, so the gain is the product of their settled shares.
+    Each mechanism (the switch gate bias, the tia common mode, the DC blocks) is a single pole of its own
+    time constant and holds the gain back by the share of its step still to go.
     """
     t = check_number("t", t, allow_zero=True)
     share = 1.0
@@ -22,7 +22,10 @@ def settled_fraction(t, taus):
 
 
 def recovery_time(taus, band_db=BAND_DB):
-    """Time after en from which the gain stays within band_db of its final value."""
+    """Time after en from which the gain stays within band_db of its final value.
+
+    The settled share rises monotonically, so this is the one root of 20 log10(G(t) / G) = -band_db.
+    """
     taus = list(taus)
     if not taus:
         raise ValueError("no time constants given")
