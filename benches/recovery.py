@@ -25,8 +25,7 @@ def main():
     gate = blocks.gate_bias(tia["v_in"])
     common = blocks.tia_common_mode(code)
     charge = blocks.dc_blocks(code, lo["v_on"])
-    taus = [gate["tau_gate"], common["tau_cm"], charge["tau_blocks"]]
-    predicted = model.recovery_time(taus)
+    predicted = model.recovery_time(gate["tau_gate"], common["tau_cm"], charge["tau_blocks"])
 
     devices, cells = stress.thin_devices()
     grouped = stress.groups(devices, cells)
