@@ -14,6 +14,7 @@ STEP = 10e-9
 TAIL = 200e-9
 DISCHARGED_V = 0.05
 MINUTES = 100
+SHOWN = 300e-9
 
 
 def main():
@@ -72,9 +73,10 @@ def main():
     print(f"largest gate voltage to ground {peak:.3f} V at {peak_net}, {peak_time * 1e9:.2f} ns; "
           f"of the mixer switches {switch_peak:.3f} V at {switch_net}, {switch_time * 1e9:.2f} ns")
     print("\n".join(stress_lines))
-    print(f"gain over {WINDOW * 1e9:.0f} ns windows from en at {EN * 1e9:.0f} ns:")
-    for time, gain in zip(times[::5], gains[::5]):
-        print(f"  {(time - EN) * 1e9:6.0f} ns after en: {gain:7.2f} dB")
+    print(f"gain over {WINDOW * 1e9:.0f} ns windows from en at {EN * 1e9:.0f} ns, by window centre:")
+    for time, gain in zip(times, gains):
+        if time - EN <= SHOWN:
+            print(f"  {(time - EN) * 1e9:6.0f} ns after en: {gain:7.2f} dB")
 
 
 if __name__ == "__main__":
