@@ -62,7 +62,7 @@ the row, bench or record that exercises it.
      - minor
      - The held state is stated in the README, DC blocks are 100 pF at most, and a running-LO wake is a
        make target.
-     - rows wake_cm, wake_dm, startup
+     - rows wake_cm, wake_dm, startup, and the recovery testbench in the ``make wake`` record
    * - M3
      - Small forcing devices could not pull the outputs to vdd while the NMOS devices of the unpowered
        amplifier drew current.

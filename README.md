@@ -107,7 +107,7 @@ make typ      # the whole receiver at tt_1v20_27, LO 868 MHz, -60 dBm tone 5 MHz
 make test     # what CI runs: signoff run on every configuration in signoff/, then pytest
 make corners  # records: codes 0, 4 and 7 at each corner, eight mismatch samples, oxide stress
 make crossed  # records: block runs at the crossings of process, supply, temperature and passives
-make wake     # records: the wake testbench at every corner from both rails
+make wake     # records: the wake testbench at every corner from both rails, then the recovery testbench
 ```
 
 `make typ` netlists the schematics, draws the tia and runs the rx testbench at the typical corner,
@@ -154,6 +154,46 @@ When en is low, thick-oxide headers turn off every block, the divider is held in
 its first stage and vgb is pulled to ground. With the LO held static, every switch gate settles to vgb,
 so no switch pair stays on. A wake with the LO held therefore exercises the amplifiers, the baseband
 capacitors and the bias, but not the recharge of the board's DC blocks through the switches.
+
+The recovery testbench wakes the receiver with the LO running. Every capacitor of the receiver and the
+board starts at 0 V (a transient with uic), the supplies are up, the LO runs at 868 MHz with the
+-60 dBm tone 5 MHz above it, and the code is the model's choice at the corner. En rises 20 ns after the
+start with a 100 ps edge, and the bench fails unless every node of the mixer (switch gates, rf pins,
+baseband nodes) is within 50 mV of ground at that moment. The conversion gain from the port to the
+differential I output is fitted in 50 ns windows every 10 ns. A window whose port tone does not stand
+out of the DC blocks' charging pulse at the port counts as not yet recovered. The recovery time runs
+from en until the gain stays within 0.5 dB of its final value, and the last 200 ns of the 1 us run
+must hold that value within 0.1 dB, or the bench fails.
+
+The model predicts the recovery from three time constants, each the area between a step response and
+its final value divided by the step, taken from short block runs:
+
+| time constant | block run |
+|---|---|
+| switch gate bias | sw_bias with the mixer as load, from discharged, en stepped, driver outputs held low |
+| tia common mode | both tias with bb_cap and the output loads, from discharged, en stepped |
+| DC blocks | board, mixer, bb_cap and both tias at their operating point, the rf pins held at 0 V until every switch gate steps to its on level |
+
+The gate bias and the common mode settle together from en, and the DC blocks recharge through the
+switches that the bias turns on, so the gain follows a single pole at the DC blocks' time constant
+driven by the product of the other two settled shares (`model/recovery.py`).
+
+| figure | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 |
+|---|---|---|---|
+| code | 4 | 7 | 2 |
+| recovery, transistors (us) | 0.119 | 0.174 | 0.114 |
+| recovery, model (us) | 0.105 | 0.139 | 0.101 |
+| time constants of the gate bias, tia common mode and DC blocks (ns) | 19.0, 18.6, 21.7 | 19.3, 27.0, 30.0 | 18.9, 16.1, 21.6 |
+| final gain (dB) | 25.71 | 26.24 | 25.80 |
+| largest gate voltage to ground of any thin-oxide device, a mixer switch gate to its bulk at every corner (V) | 1.58 | 1.52 | 1.63 |
+| largest gate-to-source voltage of the mixer switches and of the LO path (V) | 1.30, 1.29 | 1.24, 1.24 | 1.31, 1.34 |
+
+The figures come from `signoff sim signoff/temrix.toml recovery` at revision 14a35ed (tt_1v20_27 and
+ff_1v26_85) and dffaf8f (ss_1v14_m40), on the tia's merged extraction and every other cell's
+schematic, without mismatch. In the first 100 ns after en the transistors' gain overshoots its final
+value at tt_1v20_27 and ff_1v26_85 and dips below it at every corner, which the model's monotonic rise
+cannot describe. The model gives 12 to 20% less than the transistors. The largest gate voltage of the
+wake is on a mixer switch gate, within the kit's 1.65 V rating by 19 mV at ff_1v26_85.
 
 ## Verification
 
