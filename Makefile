@@ -80,7 +80,9 @@ wake: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make wake at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  signoff sim $(CONFIG) wake --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --at force=0,1; \
-	  signoff sim $(CONFIG) recovery --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85; } 2>&1 | tee records/wake.txt
+	  signoff sim $(CONFIG) recovery --corner tt_1v20_27,ss_1v14_m40,ff_1v26_85 --out build/signoff/recovery; \
+	  $(PYTHON) -m benches.records log recovery build/signoff/recovery/spec/recovery; } 2>&1 | tee build/wake.txt
+	mv build/wake.txt records/wake.txt
 
 # the tester's sweep of all eight codes on transistors, one output folder per condition. signoff's
 # summary line shortens the figures, so the record is made from the run's own output, and a failed
@@ -124,7 +126,7 @@ MODEL_JOBS ?= 3
 model: tools netlist core
 	@mkdir -p records build
 	{ echo "# written by make model at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  signoff sim $(CONFIG) params params_noise --corner $(MODEL_CORNERS) -j $(MODEL_JOBS); \
+	  signoff sim $(CONFIG) params params_noise recovery_model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS); \
 	  signoff sim $(CONFIG) params --corner $(MODEL_CORNERS) --at vdd=1.14,1.26 --at temp=-40,85 -j $(MODEL_JOBS); \
 	  signoff sim $(CONFIG) params --corner $(MODEL_CORNERS) --at vdd=1.2 --at temp=27 -j $(MODEL_JOBS); \
 	  signoff sim $(CONFIG) params --corner tt_1v20_27 --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS); } 2>&1 | tee build/model.txt

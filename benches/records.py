@@ -139,9 +139,27 @@ def trim_table(where, values):
     return lines
 
 
+def run_logs(bench, folder):
+    """Each run's whole output under a heading, since signoff's summary line shortens long figure lists."""
+    folder = Path(folder)
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise ValueError(f"no runs in {folder}")
+    lines = []
+    for run in runs:
+        log = (run / "command.log").read_text().rstrip()
+        if not any(PRINTED.match(text.strip()) for text in log.splitlines()):
+            raise ValueError(f"{run / 'command.log'}: no figures")
+        lines += ["", f"{bench} at {condition(run.name)}, the run's own output:", "", log]
+    return lines
+
+
 def main(argv):
+    if len(argv) == 3 and argv[0] == "log":
+        print("\n".join(run_logs(argv[1], argv[2])))
+        return 0
     if len(argv) != 2 or argv[0] != "trim":
-        print("usage: python3 -m benches.records trim SPEC_FOLDER/trim", file=sys.stderr)
+        print("usage: python3 -m benches.records trim SPEC_FOLDER/trim | log BENCH SPEC_FOLDER/BENCH", file=sys.stderr)
         return 2
     for where, values in bench_runs(argv[1]).items():
         print("\n".join([line("trim", where, values), "", *trim_table(where, values), ""]))

@@ -1,3 +1,5 @@
+import argparse
+
 import numpy as np
 
 from benches import blocks, receiver, simulate, stress, trim
@@ -17,16 +19,35 @@ MINUTES = 100
 SHOWN = 300e-9
 
 
-def main():
+def predicted():
+    """The model's recovery at the chosen code from the block runs' time constants."""
     code, table, _, found = trim.chosen_code()
     lo, tia = found["lo"], found["tia"]
-    print("\n".join(blocks.phase_lines(lo)))
-
-    # time constants from block runs
     gate = blocks.gate_bias(tia["v_in"])
     common = blocks.tia_common_mode(code)
     charge = blocks.dc_blocks(code, lo["v_on"])
-    predicted = model.recovery_time(gate["tau_gate"], common["tau_cm"], charge["tau_blocks"])
+    figures = {
+        "code": code,
+        "model_recovery_us": model.recovery_time(gate["tau_gate"], common["tau_cm"], charge["tau_blocks"]) * 1e6,
+        "model_gain_db": table[code]["gain_db"],
+        "tau_gate_ns": gate["tau_gate"] * 1e9,
+        "tau_cm_ns": common["tau_cm"] * 1e9,
+        "tau_blocks_ns": charge["tau_blocks"] * 1e9,
+        "gate_bias_v": gate["v_gate"],
+        "tia_cm_v": common["v_cm"],
+    }
+    return figures, lo
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model-only", action="store_true", help="the block runs and the model, no transient")
+    expected, lo = predicted()
+    code = expected["code"]
+    print("\n".join(blocks.phase_lines(lo)))
+    if parser.parse_args().model_only:
+        simulate.report(expected)
+        return
 
     devices, cells = stress.thin_devices()
     grouped = stress.groups(devices, cells)
@@ -58,14 +79,9 @@ def main():
     simulate.report({
         "code": code,
         "recovery_us": recovered * 1e6,
-        "model_recovery_us": predicted * 1e6,
+        "model_recovery_us": expected["model_recovery_us"],
         "final_gain_db": final,
-        "model_gain_db": table[code]["gain_db"],
-        "tau_gate_ns": gate["tau_gate"] * 1e9,
-        "tau_cm_ns": common["tau_cm"] * 1e9,
-        "tau_blocks_ns": charge["tau_blocks"] * 1e9,
-        "gate_bias_v": gate["v_gate"],
-        "tia_cm_v": common["v_cm"],
+        **{name: value for name, value in expected.items() if name not in ("code", "model_recovery_us")},
         "gate_to_ground_max_v": peak,
         "switch_gate_to_ground_max_v": switch_peak,
         **found_stress,

@@ -491,6 +491,25 @@ def population_lines(size, seed, sigma, samples, checked, counts, codes_found):
     return lines
 
 
+def recovery_lines(runs):
+    """The model's gain recovery at each corner from the wake block runs' time constants."""
+    lines = ["Time after en until the gain stays within 0.5 dB of its final value, the LO running and every "
+             "capacitor discharged (model, the recovery_model runs at the chosen code). The make wake record "
+             "sets the transistors' figure beside each.", "",
+             "| corner | code | gate bias tau (ns) | tia common mode tau (ns) | DC blocks tau (ns) | recovery (us) |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        if corner not in runs:
+            raise ValueError(f"no recovery_model run at {corner}")
+        try:
+            values = runs[corner]
+            lines.append(f"| {corner} | {values['code']:.0f} | {values['tau_gate_ns']:.1f} | {values['tau_cm_ns']:.1f} | "
+                         f"{values['tau_blocks_ns']:.1f} | {values['model_recovery_us']:.3f} |")
+        except KeyError as missing:
+            raise ValueError(f"the recovery_model run at {corner} lacks {missing}") from None
+    return lines + [""]
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m model.population")
     parser.add_argument("runs", type=Path, help="signoff sim's printed lines of the params and params_noise benches")
@@ -526,8 +545,7 @@ def main(argv):
     counts, codes_found = trim(surrogate, parts)
 
     lines = ["", "## Model", "", *corner_lines(params_runs, noise_runs),
-             "## Gain recovery after wake", "",
-             "Not recorded yet: it needs the wake with the LO running from a discharged sleep state.", "",
+             "## Gain recovery after wake", "", *recovery_lines(records.figures(text, "recovery_model")),
              "## Fit", "", *fit_lines(coefficients, residuals, values, points, options.jobs),
              "## Population trim", "", *population_lines(options.size, options.seed, sigma, len(samples), checked, counts, codes_found)]
     print("\n".join(lines))

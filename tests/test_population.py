@@ -286,3 +286,15 @@ def test_noise_runs_split_by_code():
     for mark in ("x", "8"):
         with pytest.raises(Exception, match="garbled"):
             noise.split_runs(f"noise_run_code {mark}\nonoise_spectrum = 1e-8\n")
+
+
+def test_recovery_lines_need_every_corner():
+    runs = {corner: {"code": 4, "tau_gate_ns": 19.0, "tau_cm_ns": 18.6, "tau_blocks_ns": 21.7, "model_recovery_us": 0.105}
+            for corner in population.CORNERS}
+    lines = population.recovery_lines(runs)
+    assert "| tt_1v20_27 | 4 | 19.0 | 18.6 | 21.7 | 0.105 |" in lines
+    with pytest.raises(ValueError, match="no recovery_model run at ff_1v26_85"):
+        population.recovery_lines({corner: runs[corner] for corner in population.CORNERS[:2]})
+    del runs["ss_1v14_m40"]["tau_cm_ns"]
+    with pytest.raises(ValueError, match="lacks 'tau_cm_ns'"):
+        population.recovery_lines(runs)

@@ -97,3 +97,17 @@ def test_bench_runs_refuse_a_missing_or_garbled_log(tmp_path):
     (tmp_path / "tt_1v20_27" / "command.log").write_text("")
     with pytest.raises(ValueError, match="no figures"):
         records.bench_runs(tmp_path)
+
+
+def test_run_logs_keep_each_whole_output_under_its_condition(tmp_path):
+    for name in ("tt_1v20_27", "ss_1v14_m40"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"lo phase 0: gate on 1.5 V\ncode = 4\nnote for {name}\n")
+    lines = records.run_logs("recovery", tmp_path)
+    assert lines.index("recovery at ss_1v14_m40, the run's own output:") < lines.index("recovery at tt_1v20_27, the run's own output:")
+    assert "lo phase 0: gate on 1.5 V\ncode = 4\nnote for tt_1v20_27" in lines
+    (tmp_path / "tt_1v20_27" / "command.log").write_text("Traceback (most recent call last):\n")
+    with pytest.raises(ValueError, match="no figures"):
+        records.run_logs("recovery", tmp_path)
+    with pytest.raises(ValueError, match="no runs"):
+        records.run_logs("recovery", tmp_path / "missing")
