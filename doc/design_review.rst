@@ -208,3 +208,13 @@ the row, bench or record that exercises it.
      - Open. The quadrature row runs without mismatch, so this case is listed in ``signoff/pending``
        with its figure until the LO path's timing is matched.
      - ``make corners`` record, rx testbench with eight samples
+   * - X3
+     - The three compound corners cannot separate process from supply and temperature, yet rsil alone
+       moves 1.49 times from -40 C to 85 C at a fixed code, about 1.4 dB of gain. A share of trimmed parts
+       taken at the corners would not say whether a part trimmed once keeps its gain over the range.
+     - minor
+     - The tester trims at 1.2 V and 27 C. ``make model`` fits every parameter over process, supply and
+       temperature from block runs at each process's supply and temperature ends and at the test
+       condition, and quotes the share in the window at the test condition and held over the whole
+       range with the one code.
+     - ``make model`` record, ``make trim`` records at the test condition
