@@ -196,6 +196,51 @@ def noise_record(path, corners):
     return {"noise": {corner: noise[corner] for corner in corners}, **header}
 
 
+RUN_HEADING = re.compile(r"^recovery at (?P<where>\S+), the run's own output:$")
+RECOVERY_FIGURES = ("code", "recovery_us", "model_recovery_us", "final_gain_db", "switch_gate_to_ground_max_v")
+SHARE = re.compile(r"^\| (?P<low>\d+) to (?P<high>\d+) \| (?P<test>[0-9.]+) \| (?P<held>[0-9.]+) \| (?P<own>[0-9.]+) \|$")
+POPULATION = re.compile(r"^Population: (?P<size>\d+) parts .* with seed (?P<seed>\d+),")
+
+
+def recovery_record(path, corners):
+    """Gain recovery with the LO running at each corner, from the recovery runs' output in the wake record."""
+    text = read_text(path, "wake record")
+    header = record_header(text, path)
+    runs, current = {}, None
+    for line in text.splitlines():
+        if match := RUN_HEADING.match(line.strip()):
+            current = runs.setdefault(match["where"], {})
+        elif current is not None and (figure := records.PRINTED.match(line.strip())):
+            current[figure["name"]] = float(figure["value"])
+    found = {}
+    for corner in corners:
+        if corner not in runs:
+            raise InputError(f"{path}: no recovery run at {corner}")
+        missing = [name for name in RECOVERY_FIGURES if name not in runs[corner]]
+        if missing:
+            raise InputError(f"{path}: the recovery run at {corner} lacks {', '.join(missing)}")
+        found[corner] = {name: runs[corner][name] for name in RECOVERY_FIGURES}
+    return {"recovery": found, **header}
+
+
+def population_record(path):
+    """Size, seed and shares of the model's trimmed population, from its record."""
+    text = read_text(path, "model record")
+    header = record_header(text, path)
+    shares, size = {}, None
+    for line in text.splitlines():
+        if match := POPULATION.match(line):
+            size, seed = int(match["size"]), int(match["seed"])
+        elif match := SHARE.match(line.strip()):
+            shares[(int(match["low"]), int(match["high"]))] = {name: float(match[name]) for name in ("test", "held", "own")}
+    if size is None:
+        raise InputError(f"{path}: no population size and seed")
+    for window in ((24, 28), (25, 27)):
+        if window not in shares:
+            raise InputError(f"{path}: no population share for {window[0]} to {window[1]} dB")
+    return {"size": size, "seed": seed, "shares": shares, **header}
+
+
 # sign-off runs
 
 def run_folders(signoff, bench):
@@ -604,8 +649,18 @@ def document(inputs, plots):
         "The wake figures are measured with lo2x held static and with the tia outputs forced to either rail",
         "until en rises. Settling counts from en to the last exit of the output common mode or the",
         "differential output from a 20 mV band around its final value.",
-        "A wake with the LO running, which also recharges the DC blocks of the board through the switches,",
-        "has not been simulated and is listed in signoff/pending.")
+        "With the LO running, a wake also recharges the DC blocks of the board through the switches.")
+    recovery = inputs["recovery"]
+    lines += paragraph(
+        "The gain recovers within 0.5 dB of its final value in the times below after en rises with lo2x",
+        "running and every capacitor of the macro and the board discharged, the tone present and the code",
+        "chosen by the model. The figures come from the recovery runs in records/wake.txt (written by",
+        f"{recovery['command']} at {recovery['revision']}, {recovery['views']}), and the model's figure",
+        "comes from the time constants of short block runs.")
+    lines += table(["Corner", "Code", "Recovery (us)", "Model (us)", "Final gain (dB)", "Largest switch gate (V)"], [
+        [corner, f"{values['code']:.0f}", f"{values['recovery_us']:.3f}", f"{values['model_recovery_us']:.3f}",
+         f"{values['final_gain_db']:.2f}", f"{values['switch_gate_to_ground_max_v']:.2f}"]
+        for corner, values in recovery["recovery"].items()], widths=[20, 10, 15, 15, 20, 20])
 
     lines += heading("Board network", "-")
     lines += paragraph(
@@ -698,6 +753,16 @@ def document(inputs, plots):
                           str(trim["model"]), f"{trim['path']} at {trim['revision']}"])
     lines += table(["Condition", "Tester code", "Gain (dB)", "S11 (dB)", "Model code", "Record"], trim_rows,
                    widths=[24, 10, 10, 10, 10, 36])
+    population = inputs["population"]
+    held, close = population["shares"][(24, 28)], population["shares"][(25, 27)]
+    lines += paragraph(
+        f"The model runs the same procedure on a sampled population of {population['size']} parts (seed",
+        f"{population['seed']}, {inputs['model_path']}, written by {population['command']} at",
+        f"{population['revision']}), with process between the slow and fast corners, mismatch from seeded block",
+        "runs, and each part's supply and temperature anywhere in 1.14 to 1.26 V and -40 to 85 C.",
+        f"Of these parts {held['test']:.1f}% are within 24 to 28 dB at the test condition and {held['held']:.1f}%",
+        "hold that window over the whole supply and temperature range with their one code.",
+        f"For 26 +- 1 dB the shares are {close['test']:.1f}% and {close['held']:.1f}%.")
     views = sorted({trim["views"] for trim in inputs["trims"]})
     lines += figure_block(plots["trim"], " ".join([
         "Conversion gain (top) and S11 (bottom) of the whole receiver against trim code, from the make trim",
@@ -729,6 +794,8 @@ def gather(signoff, tia_signoff, records_folder, model_path):
         "wake": wake_runs(signoff, corners),
         "model_path": model_path,
         "noise": noise_record(model_path, corners),
+        "population": population_record(model_path),
+        "recovery": recovery_record(Path(records_folder) / "wake.txt", corners),
     }
     trims = []
     for tag in TRIM_RECORDS:

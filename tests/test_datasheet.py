@@ -153,6 +153,63 @@ def noise_text(corners):
     return "\n".join(lines) + "\n"
 
 
+POPULATION_TEXT = """
+Population: 1000000 parts drawn from numpy's default generator (PCG64) with seed 868, in the order process.
+
+| window (dB) | at the test condition (%) | held over the range (%) | at the part's own supply and temperature (%) |
+|---|---|---|---|
+| 24 to 28 | 100.0 | 99.9 | 100.0 |
+| 25 to 27 | 100.0 | 80.8 | 99.7 |
+"""
+
+
+def wake_text(corners):
+    lines = [HEADER.replace("make trim", "make wake"), "wake tt_1v20_27 force=0.0 mismatch: cm_settle_us=0.26..0.27(sigma 0.001)"]
+    for index, corner in enumerate(corners):
+        lines += ["", f"recovery at {corner}, the run's own output:", "", "lo phase 0: gate on 1.5 V", f"code = {4 + index}",
+                  f"recovery_us = {0.1 + index / 100}", f"model_recovery_us = {0.09 + index / 100}", "final_gain_db = 25.7",
+                  "switch_gate_to_ground_max_v = 1.58", "gain over 50 ns windows from en at 20 ns, by window centre:",
+                  "      25 ns after en:   13.64 dB"]
+    return "\n".join(lines) + "\n"
+
+
+def test_recovery_record_by_corner(tmp_path):
+    path = tmp_path / "wake.txt"
+    path.write_text(wake_text(CORNERS[::-1]))
+    found = datasheet.recovery_record(path, CORNERS)
+    assert list(found["recovery"]) == CORNERS
+    assert found["recovery"][CORNERS[-1]]["code"] == 4
+    assert found["recovery"][CORNERS[0]]["recovery_us"] == pytest.approx(0.12)
+    assert found["command"] == "make wake"
+
+
+def test_recovery_record_missing_or_short_fails(tmp_path):
+    path = tmp_path / "wake.txt"
+    path.write_text(wake_text(CORNERS[:2]))
+    with pytest.raises(datasheet.InputError, match=f"no recovery run at {CORNERS[2]}"):
+        datasheet.recovery_record(path, CORNERS)
+    path.write_text(wake_text(CORNERS).replace("model_recovery_us", "model_recovery"))
+    with pytest.raises(datasheet.InputError, match="lacks model_recovery_us"):
+        datasheet.recovery_record(path, CORNERS)
+    with pytest.raises(datasheet.InputError, match="cannot read"):
+        datasheet.recovery_record(tmp_path / "none.txt", CORNERS)
+
+
+def test_population_record_shares(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text(HEADER.replace("make trim", "make model") + "\n" + POPULATION_TEXT)
+    found = datasheet.population_record(path)
+    assert (found["size"], found["seed"]) == (1000000, 868)
+    assert found["shares"][(24, 28)] == {"test": 100.0, "held": 99.9, "own": 100.0}
+    assert found["shares"][(25, 27)]["held"] == pytest.approx(80.8)
+    path.write_text(HEADER + "\n" + POPULATION_TEXT.replace("| 25 to 27 |", "| 25 to 26 |"))
+    with pytest.raises(datasheet.InputError, match="25 to 27"):
+        datasheet.population_record(path)
+    path.write_text(HEADER + "\n" + POPULATION_TEXT.replace("Population: 1000000", "Population: many"))
+    with pytest.raises(datasheet.InputError, match="size and seed"):
+        datasheet.population_record(path)
+
+
 def test_noise_record_by_corner(tmp_path):
     path = tmp_path / "model.txt"
     path.write_text(noise_text(CORNERS[::-1]))
@@ -351,7 +408,8 @@ def project(tmp_path_factory):
     for tag, shift in zip(datasheet.TRIM_RECORDS, (0.0, 1.5, -1.0, 1.0, -0.5)):
         where = tag.replace("_at_vdd1.2_temp27", " vdd=1.2 temp=27")
         (records / f"trim_{tag}.txt").write_text(trim_text(where, shift))
-    (records / "model.txt").write_text(noise_text(corners))
+    (records / "model.txt").write_text(noise_text(corners) + POPULATION_TEXT)
+    (records / "wake.txt").write_text(wake_text(corners))
     (base / "doc").mkdir()
     return base
 
@@ -370,6 +428,7 @@ def test_datasheet_from_a_complete_set(project):
     assert "   * - nf_stretch (stretch)\n     - stretch goal on noise.nf_db\n" in text
     assert "     - at most 1.5\n     - 0.5\n     - 0.5 (median of 4)\n     - 0.7\n     - us\n     - 12" in text
     assert "verdict PASS" in text and "Magic's extraction" in text
+    assert "     - 0.120\n" in text and "99.9% hold that window" in text
     plots = sorted((project / "doc").glob("*.png"))
     assert len(plots) == 5
     for plot in plots:
@@ -378,7 +437,7 @@ def test_datasheet_from_a_complete_set(project):
 
 
 @pytest.mark.parametrize("missing", [
-    "records/trim_ff_1v26_85_at_vdd1.2_temp27.txt", "records/model.txt", "temrix/spec/rx915/ff_1v26_85",
+    "records/trim_ff_1v26_85_at_vdd1.2_temp27.txt", "records/model.txt", "records/wake.txt", "temrix/spec/rx915/ff_1v26_85",
     "temrix/spec/wake/ss_1v14_m40_force_1.0_sample_1", "temrix/spec/values.csv", "tia/report.json",
     "temrix/spec/stability",
 ])

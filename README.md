@@ -108,8 +108,9 @@ make test     # what CI runs: signoff run on every configuration in signoff/, th
 make corners  # records: codes 0, 4 and 7 at each corner, eight mismatch samples, oxide stress
 make crossed  # records: block runs at the crossings of process, supply, temperature and passives
 make wake     # records: the wake testbench at every corner from both rails, then the recovery testbench
+make trim CORNER=ss_1v14_m40  # record: the tester's sweep of all eight codes at a corner
+make model    # record: the model's parameters over process, supply, temperature and mismatch, and the population trim
 make datasheet  # doc/datasheet.rst and its plots from the last sign-off and the records
-make model    # records: the model's parameters over process, supply, temperature and mismatch, and the population trim
 ```
 
 `make datasheet` reads the folder of the last `signoff run` (`SIGNOFF`, default `build/signoff/temrix`,
@@ -202,6 +203,32 @@ schematic, without mismatch. In the first 100 ns after en the transistors' gain 
 value at tt_1v20_27 and ff_1v26_85 and dips below it at every corner, which the model's monotonic rise
 cannot describe. The model gives 12 to 20% less than the transistors. The largest gate voltage of the
 wake is on a mixer switch gate, within the kit's 1.65 V rating by 19 mV at ff_1v26_85.
+
+## Trim
+
+A production tester trims each part once, at 1.2 V and 27 C. With the LO at 868 MHz and a -60 dBm
+tone 5 MHz above it, it measures the conversion gain and S11 at all eight codes and keeps the code
+nearest 26 dB among those with S11 at -10 dB or better, the lower one on a tie. The model's choice
+follows the same rule on its own code table. `make trim CORNER=ss_1v14_m40` runs the procedure on the
+whole receiver at a corner of the configuration (an unknown corner stops with signoff's error and
+leaves no record), and `AT="vdd=1.2 temp=27"` moves a corner's process to the test condition. Each
+record in `records/trim_*.txt` lists every code's gain, S11, bandwidth and pole beside the model's gain
+and S11, with both choices.
+
+| condition | tester's code | gain (dB) | S11 (dB) | model's code and gain (dB) | codes 0 to 7 (dB) |
+|---|---|---|---|---|---|
+| tt_1v20_27 | 4 | 25.71 | -31.5 | 4, 25.91 | 23.51 to 27.47 |
+| ss_1v14_m40 | 7 | 26.24 | -18.8 | 7, 26.39 | 21.01 to 26.24 |
+| ff_1v26_85 | 2 | 25.81 | -28.0 | 2, 26.16 | 24.94 to 28.02 |
+| ss process, 1.2 V, 27 C | 6 | 25.84 | -21.2 | 6, 26.17 | 22.15 to 26.52 |
+| ff process, 1.2 V, 27 C | 3 | 26.06 | -29.5 | 3, 26.27 | 24.53 to 28.19 |
+
+The tester and the model chose the same code in all five records. A slow part trimmed at the test
+condition keeps code 6, which gives 25.39 dB at ss_1v14_m40, and a fast part keeps code 3, which gives
+26.25 dB at ff_1v26_85 (the corner records' rows for those codes). The records were written at
+revisions cb034ef, 90ee610, b4afb7a and 0d8b9c5, whose receiver testbench is the same, with the tia
+from its merged extraction and the other cells from their schematics. Each takes about 7 minutes on
+eight cores.
 
 ## Verification
 
