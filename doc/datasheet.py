@@ -332,6 +332,14 @@ def signoff_name(signoff):
     return f"the sign-off of revision {revision()} (signoff run in {signoff}, verdict {verdict})"
 
 
+def port_power_dbm(amplitude, z0=receiver.Z0):
+    """Power that a tone of this peak amplitude at the port delivers into the 50 ohm source."""
+    power = abs(rf.phasor(amplitude, "port amplitude")) ** 2 / (2 * z0)
+    if power == 0:
+        raise ValueError("no power at the port")
+    return 10 * math.log10(power / 1e-3)
+
+
 def receiver_sweep(folder):
     """S11 and gain at the tone and every pilot of one receiver run, refitted from its transient."""
     folder = Path(folder)
@@ -344,7 +352,7 @@ def receiver_sweep(folder):
         t, wave = waves.read_wrdata(folder / "receiver.txt", receiver.NAMES)
         window = (receiver.SETTLE, receiver.SETTLE + receiver.WINDOW)
         rf_freqs = [f_lo + offset for offset in receiver.OFFSETS]
-        port = tones.fit(t, wave["v(port)"], rf_freqs, window)
+        port = tones.fit(t, wave["v(port)"], rf_freqs + [f_lo, 2 * f_lo], window)
         current = tones.fit(t, wave["i(vport)"], rf_freqs, window)
         output = tones.fit(t, wave["v(bbip)"] - wave["v(bbin)"], receiver.OFFSETS, window)
         emf = receiver.emf_amplitude(receiver.TONE_DBM)
@@ -353,6 +361,7 @@ def receiver_sweep(folder):
             "s11_db": [rf.s11_db(port[f_lo + offset], current[f_lo + offset]) for offset in receiver.OFFSETS],
             "port_gain_db": [rf.gain_db(output[offset], port[f_lo + offset]) for offset in receiver.OFFSETS],
             "emf_gain_db": [rf.gain_db(output[offset], emf) for offset in receiver.OFFSETS],
+            "emission_dbm": {harmonic: port_power_dbm(port[harmonic * f_lo]) for harmonic in (1, 2)},
         }
     except ValueError as error:
         raise InputError(f"{folder}: {error}") from None
@@ -704,6 +713,13 @@ def document(inputs, plots):
         "S11 at the tone (5 MHz above the LO) and at the pilot tones 10 to 30 MHz above it, refitted from the",
         f"whole-receiver transients of the rx and rx915 benches in {signoff_run}.",
         f"Each run simulates {rx_views}, at the code chosen by the model at its corner."]))
+
+    lines += paragraph(
+        "The LO path leaks to the port as shown below, the power that the 50 ohm source receives at the LO",
+        "and at lo2x, refitted from the same transients. No row of the specification limits it.")
+    lines += table(["Corner", "LO (MHz)", "At the LO (dBm)", "At lo2x (dBm)"], [
+        [corner, f"{run['f_lo'] / 1e6:g}", f"{run['emission_dbm'][1]:.1f}", f"{run['emission_dbm'][2]:.1f}"]
+        for bench in ("rx", "rx915") for corner, run in inputs["runs"][bench].items()], widths=[25, 25, 25, 25])
 
     lines += heading("Baseband response", "~")
     lines += paragraph(

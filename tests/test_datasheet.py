@@ -237,8 +237,11 @@ IMPEDANCES = [75 + 25 * k for k in range(len(receiver.OFFSETS))]
 RATIOS = [20.0 / (1 + 0.3 * k) for k in range(len(receiver.OFFSETS))]
 
 
+LEAK = 0.6e-3
+
+
 def write_receiver(folder, f_lo=868e6, code=5, sign=1.0):
-    """A receiver run whose port impedance and gain at each tone are known."""
+    """A receiver run whose port impedance and gain at each tone, and lo2x leakage at the port, are known."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "receiver.sp").write_text(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}\n.end\n")
     t = np.arange(0, 360e-9, 25e-12)
@@ -249,6 +252,7 @@ def write_receiver(folder, f_lo=868e6, code=5, sign=1.0):
         port += amplitude * np.cos(2 * np.pi * (f_lo + offset) * t + phase)
         current += sign * amplitude / IMPEDANCES[k] * np.cos(2 * np.pi * (f_lo + offset) * t + phase)
         output += RATIOS[k] * amplitude * np.cos(2 * np.pi * offset * t - phase)
+    port += LEAK * np.sin(2 * np.pi * 2 * f_lo * t)
     columns = {"v(port)": port, "i(vport)": current, "v(bbip)": 0.5 + output / 2, "v(bbin)": 0.5 - output / 2,
                "v(bbqp)": 0.5 + output / 3, "v(bbqn)": 0.5 - output / 3, "i(vdda)": -0.005 + 0 * t,
                "i(vddlo)": -0.005 + 0 * t}
@@ -269,6 +273,16 @@ def test_receiver_sweep_known_answers(tmp_path):
         assert found["s11_db"][k] == pytest.approx(20 * math.log10(reflection), abs=0.05)
         assert found["port_gain_db"][k] == pytest.approx(20 * math.log10(RATIOS[k]), abs=0.02)
         assert found["emf_gain_db"][k] == pytest.approx(20 * math.log10(RATIOS[k] / 2), abs=0.02)
+    assert found["emission_dbm"][2] == pytest.approx(10 * math.log10(LEAK ** 2 / 100 / 1e-3), abs=0.05)
+    assert found["emission_dbm"][1] < -150
+
+
+def test_port_power_known_answer_and_refusal():
+    assert datasheet.port_power_dbm(0.316e-3) == pytest.approx(-60.0, abs=0.01)
+    assert datasheet.port_power_dbm(-0.632e-3j) == pytest.approx(-53.99, abs=0.01)
+    for bad in (0.0, float("nan"), "loud"):
+        with pytest.raises(ValueError):
+            datasheet.port_power_dbm(bad)
 
 
 def test_receiver_current_out_of_the_port_fails(tmp_path):
