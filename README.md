@@ -80,8 +80,9 @@ chosen gain stays within 25.8 to 26.4 dB and its S11 at -17.0 dB or better, the 
 to 99.2 degrees, and the power-down current at 0.104 uA at most. The whole receiver at ss 1.14 V 85 C,
 where gm is lowest (10.9 mS), gave 26.0 dB, S11 of -17.2 dB, a bandwidth of 8.6 MHz and a blocker drop
 of 0.11 dB. At ff 1.26 V -40 C, where gm is highest (26.0 mS), it gave 26.1 dB and S11 of -32.2 dB.
-The `make wake` record is older, from revision f9f665a on the schematic with longer transients. CI now
-runs the same 48 wake cases at every corner.
+`make wake` ran at revision fc7899c with the tia from its merged extraction. Its 48 held-LO cases give
+the same figures as CI, and it adds the wake with the LO running described under Operation. The
+`make trim` and `make model` records are described under Trim and Model below.
 
 ## Drawn tia
 
@@ -197,12 +198,16 @@ driven by the product of the other two settled shares (`model/recovery.py`).
 | largest gate voltage to ground of any thin-oxide device, a mixer switch gate to its bulk at every corner (V) | 1.58 | 1.52 | 1.63 |
 | largest gate-to-source voltage of the mixer switches and of the LO path (V) | 1.30, 1.29 | 1.24, 1.24 | 1.31, 1.34 |
 
-The figures come from `signoff sim signoff/temrix.toml recovery` at revision 14a35ed (tt_1v20_27 and
-ff_1v26_85) and dffaf8f (ss_1v14_m40), on the tia's merged extraction and every other cell's
-schematic, without mismatch. In the first 100 ns after en the transistors' gain overshoots its final
-value at tt_1v20_27 and ff_1v26_85 and dips below it at every corner, which the model's monotonic rise
-cannot describe. The model gives 12 to 20% less than the transistors. The largest gate voltage of the
-wake is on a mixer switch gate, within the kit's 1.65 V rating by 19 mV at ff_1v26_85.
+The figures come from the `make wake` record (`records/wake.txt`, written at revision fc7899c), on
+the tia's merged extraction and every other cell's schematic, without mismatch. In the first 100 ns
+after en the transistors' gain overshoots its final value at tt_1v20_27 and ff_1v26_85 and dips below
+it at every corner, which the model's monotonic rise cannot describe. The model gives 12 to 20% less
+than the transistors. Its form was settled after the first transistor runs at tt_1v20_27 and
+ss_1v14_m40: an earlier form, in which the three mechanisms settled at once, gave 0.079 and 0.104 us
+there, and the form above was fixed before any run at ff_1v26_85. The largest gate voltage of the
+wake is on a mixer switch gate, within the kit's 1.65 V rating by 19 mV at ff_1v26_85. The stress
+testbench of the `make corners` record, with the blocker present, reaches 1.33 V gate to source and
+1.83 V gate to bulk on the same switches.
 
 ## Trim
 
@@ -229,6 +234,38 @@ condition keeps code 6, which gives 25.39 dB at ss_1v14_m40, and a fast part kee
 revisions cb034ef, 90ee610, b4afb7a and 0d8b9c5, whose receiver testbench is the same, with the tia
 from its merged extraction and the other cells from their schematics. Each takes about 7 minutes on
 eight cores.
+
+## Model
+
+The model in `model/` gives the gain, Rin and S11 at every code from the equations of the four-phase
+mixer-first receiver (Design of Integrated Full-Duplex Wireless Transceivers, Section 4.2), with the
+board network and the conduction window of the real gate edges. Its parameters come from short block
+runs (`benches/blocks.py`) at the bench's corner: the switch resistance and threshold, the gate levels
+and window, the tia's gm, output conductance, Rf and input capacitance at every code, and the baseband
+capacitors. The rx testbench compares it with the transistors at the chosen code (row
+model_agreement). It also gives the folded noise estimate and the gain recovery after a wake.
+
+`make model` writes `records/model.txt` (written at revision 0d8b9c5, the tia from its merged
+extraction and the other cells from their schematics, about 14 minutes on eight cores shared with
+the `make wake` record). It runs the params
+testbench at the three corners, at each process's supply and temperature ends and at the test
+condition (15 runs), and in 16 seeded mismatch samples at tt_1v20_27. Every parameter is fitted
+quadratic in process and linear in supply and temperature with their product, and the fitted gain is
+within 0.03 dB of the gain from each run's own parameters. The population is 1,000,000 parts (seed
+868) with process uniform between the slow and fast corners, mismatch with the covariance of the
+seeded samples, and each part's supply and temperature uniform over 1.14 to 1.26 V and -40 to 85 C.
+Each part is trimmed at the test condition by the tester's rule and keeps its code.
+
+| window | at the test condition | held over supply and temperature with the one code |
+|---|---|---|
+| 24 to 28 dB | 100.0% | 100.0% |
+| 25 to 27 dB | 100.0% | 80.8% |
+
+Every part lost from 26 +- 1 dB over the range goes low at 1.14 V and -40 C, where rsil is lowest and
+gm least. The chosen codes are 2 to 6. The noise figure estimate runs from 3.85 dB (code 7 at
+ss_1v14_m40) to 4.77 dB (code 0 at ff_1v26_85) over every code and corner. The population's gains
+come from a surrogate of the model on a grid of process, supply and temperature, which the record
+checks against the full model on 100 parts (0.035 dB at most at the chosen code over the range).
 
 ## Verification
 
