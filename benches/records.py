@@ -55,16 +55,21 @@ def condition(folder_name):
     return " ".join([folder_name, *settings])
 
 
+def run_folders(folder):
+    folder = Path(folder)
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise ValueError(f"no runs in {folder}")
+    return runs
+
+
 def bench_runs(folder):
     """Every run of a command bench under signoff's spec/BENCH folder, by condition, from its whole output.
 
     signoff's own summary line shortens a long list of figures, so the record takes each run's log.
     """
-    folder = Path(folder)
-    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
-    if not runs:
-        raise ValueError(f"no runs in {folder}")
-    return {condition(run.name): printed((run / "command.log").read_text(), run / "command.log") for run in runs}
+    return {condition(run.name): printed((run / "command.log").read_text(), run / "command.log")
+            for run in run_folders(folder)}
 
 
 def line(bench, where, values):
@@ -141,12 +146,8 @@ def trim_table(where, values):
 
 def run_logs(bench, folder):
     """Each run's whole output under a heading, since signoff's summary line shortens long figure lists."""
-    folder = Path(folder)
-    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
-    if not runs:
-        raise ValueError(f"no runs in {folder}")
     lines = []
-    for run in runs:
+    for run in run_folders(folder):
         log = (run / "command.log").read_text().rstrip()
         if not any(PRINTED.match(text.strip()) for text in log.splitlines()):
             raise ValueError(f"{run / 'command.log'}: no figures")
