@@ -10,24 +10,33 @@ PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>[-+0-9.eE]+|nan|inf|-inf)$")
 SETTING = re.compile(r"_([a-z]+)_(-?\d+(?:\.\d+)?)$")
 
 
-def figures(text, bench):
-    """Figures of one bench from signoff sim's printed lines, by condition ('ss_1v14_m40 vdd=1.2 temp=27')."""
+def bench_lines(text, bench, mismatch):
+    """Condition and figure items of each of a bench's lines, its mismatch lines or its others."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match or match["bench"] != bench or match["where"].endswith(" mismatch"):
+        if not match or match["bench"] != bench or match["where"].endswith(" mismatch") != mismatch:
             continue
+        where = match["where"].removesuffix(" mismatch")
+        if where in found:
+            raise ValueError(f"{bench}{' mismatch' if mismatch else ''} at {where} is printed twice")
+        found[where] = (line.strip(), match["figures"].split(", "))
+    if not found:
+        raise ValueError(f"no {'mismatch ' if mismatch else ''}figures of the {bench} bench")
+    return found
+
+
+def figures(text, bench):
+    """Figures of one bench from signoff sim's printed lines, by condition ('ss_1v14_m40 vdd=1.2 temp=27')."""
+    found = {}
+    for where, (line, items) in bench_lines(text, bench, mismatch=False).items():
         values = {}
-        for item in match["figures"].split(", "):
+        for item in items:
             figure = FIGURE.match(item)
             if not figure:
-                raise ValueError(f"garbled figure {item!r} in: {line.strip()}")
+                raise ValueError(f"garbled figure {item!r} in: {line}")
             values[figure["name"]] = float(figure["value"])
-        if match["where"] in found:
-            raise ValueError(f"{bench} at {match['where']} is printed twice")
-        found[match["where"]] = values
-    if not found:
-        raise ValueError(f"no figures of the {bench} bench")
+        found[where] = values
     return found
 
 
@@ -83,26 +92,18 @@ SPREAD = re.compile(rf"^(?P<name>\w+)=(?:(?P<value>{NUMBER})|(?P<low>{NUMBER})\.
 def spreads(text, bench):
     """Lowest, highest and sigma of each figure from signoff sim's mismatch lines, by condition."""
     found = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match or match["bench"] != bench or not match["where"].endswith(" mismatch"):
-            continue
+    for where, (line, items) in bench_lines(text, bench, mismatch=True).items():
         values = {}
-        for item in match["figures"].split(", "):
+        for item in items:
             spread = SPREAD.match(item)
             if not spread:
-                raise ValueError(f"garbled mismatch figure {item!r} in: {line.strip()}")
+                raise ValueError(f"garbled mismatch figure {item!r} in: {line}")
             if spread["value"] is not None:
                 value = float(spread["value"])
                 values[spread["name"]] = {"low": value, "high": value, "sigma": 0.0}
             else:
                 values[spread["name"]] = {name: float(spread[name]) for name in ("low", "high", "sigma")}
-        where = match["where"].removesuffix(" mismatch")
-        if where in found:
-            raise ValueError(f"{bench} mismatch at {where} is printed twice")
         found[where] = values
-    if not found:
-        raise ValueError(f"no mismatch figures of the {bench} bench")
     return found
 
 
