@@ -42,10 +42,11 @@ def predicted():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model-only", action="store_true", help="the block runs and the model, no transient")
+    model_only = parser.parse_args().model_only
     expected, lo = predicted()
     code = expected["code"]
     print("\n".join(blocks.phase_lines(lo)))
-    if parser.parse_args().model_only:
+    if model_only:
         simulate.report(expected)
         return
 
