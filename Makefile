@@ -130,7 +130,7 @@ model: tools netlist core
 	  signoff sim $(CONFIG) params --corner $(MODEL_CORNERS) --at vdd=1.14,1.26 --at temp=-40,85 -j $(MODEL_JOBS); \
 	  signoff sim $(CONFIG) params --corner $(MODEL_CORNERS) --at vdd=1.2 --at temp=27 -j $(MODEL_JOBS); \
 	  signoff sim $(CONFIG) params --corner tt_1v20_27 --samples $(MODEL_SAMPLES) -j $(MODEL_JOBS); } 2>&1 | tee build/model.txt
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m model.population build/model.txt --samples build/signoff/temrix.sim.params/spec/params \
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m benches.population_record build/model.txt --samples build/signoff/temrix.sim.params/spec/params \
 	  --jobs $(MODEL_JOBS) | tee -a build/model.txt
 	mv build/model.txt records/model.txt
 

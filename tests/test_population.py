@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 from scipy.interpolate import CubicSpline
 
-from benches import noise, records
 from model import population, receiver
 
 NOMINAL = receiver.figures(receiver.nominal(868e6))
@@ -224,15 +223,6 @@ def test_trim_blames_the_condition_furthest_out(low_drop, high_rise, expected):
     assert counts[(24.0, 28.0)]["lost"] == {expected: 1}
 
 
-def test_mismatch_spread_of_printed_samples():
-    text = ("params tt_1v20_27: r_sw=8.2648\n"
-            "params tt_1v20_27 mismatch: r_sw=8.2592..8.3008(sigma 0.0294), c_rf=2.982e-13..2.983e-13(sigma 6.93e-17), c_dac7=0\n")
-    spread = records.spreads(text, "params")["tt_1v20_27"]
-    assert spread["r_sw"] == {"low": 8.2592, "high": 8.3008, "sigma": 0.0294}
-    assert spread["c_rf"]["sigma"] == pytest.approx(6.93e-17)
-    assert spread["c_dac7"] == {"low": 0.0, "high": 0.0, "sigma": 0.0}
-
-
 def sample_runs(shares):
     return {f"tt_1v20_27 sample={k}": {name: value * (1 + share) for name, value in NOMINAL.items()}
             for k, share in enumerate(shares)}
@@ -256,45 +246,3 @@ def test_mismatch_deviations_are_shares_of_the_nominal_value():
         population.mismatch_deviations(sample_runs([0.01]), NOMINAL)
     with pytest.raises((ValueError, TypeError)):
         population.mismatch_deviations({**samples, "tt_1v20_27 sample=2": dict(NOMINAL, r_sw=float("nan"))}, NOMINAL)
-
-
-def test_samples_must_match_the_printed_spread():
-    samples = sample_runs([0.01, -0.03, 0.002])
-    spread = {name: {"low": min(v[name] for v in samples.values()), "high": max(v[name] for v in samples.values()),
-                     "sigma": 0.0} for name in population.NAMES}
-    population.check_spread(samples, spread)
-    spread["r_sw"] = dict(spread["r_sw"], high=spread["r_sw"]["high"] * 1.001)
-    with pytest.raises(ValueError, match="r_sw"):
-        population.check_spread(samples, spread)
-
-
-def test_mismatch_spread_refuses_garbled_lines():
-    with pytest.raises(ValueError, match="garbled"):
-        records.spreads("params tt_1v20_27 mismatch: r_sw=8.25..(sigma 0.03)\n", "params")
-    with pytest.raises(ValueError, match="garbled"):
-        records.spreads("params tt_1v20_27 mismatch: r_sw=8.2 and 4 more\n", "params")
-    with pytest.raises(ValueError, match="no mismatch"):
-        records.spreads("params tt_1v20_27: r_sw=8.2648\n", "params")
-
-
-def test_noise_runs_split_by_code():
-    log = "head\nnoise_run_code 0\nonoise_spectrum = 1e-8\nnoise_run_code 7\nonoise_spectrum = 2e-8\n"
-    runs = noise.split_runs(log)
-    assert [code for code, _ in runs] == [0, 7]
-    assert noise.device_noise(runs[1][1]) == {"spectrum": 2e-8}
-    assert noise.split_runs("no marks at all\n") == []
-    for mark in ("x", "8"):
-        with pytest.raises(Exception, match="garbled"):
-            noise.split_runs(f"noise_run_code {mark}\nonoise_spectrum = 1e-8\n")
-
-
-def test_recovery_lines_need_every_corner():
-    runs = {corner: {"code": 4, "tau_gate_ns": 19.0, "tau_cm_ns": 18.6, "tau_blocks_ns": 21.7, "model_recovery_us": 0.105}
-            for corner in population.CORNERS}
-    lines = population.recovery_lines(runs)
-    assert "| tt_1v20_27 | 4 | 19.0 | 18.6 | 21.7 | 0.105 |" in lines
-    with pytest.raises(ValueError, match="no recovery_model run at ff_1v26_85"):
-        population.recovery_lines({corner: runs[corner] for corner in population.CORNERS[:2]})
-    del runs["ss_1v14_m40"]["tau_cm_ns"]
-    with pytest.raises(ValueError, match="lacks 'tau_cm_ns'"):
-        population.recovery_lines(runs)
