@@ -1,3 +1,4 @@
+import cmath
 import math
 from collections.abc import Mapping
 
@@ -84,3 +85,12 @@ def worst_drop_db(drops):
     values = [(finite_scalar(value, f"drop of case {case!r}"), case) for case, value in cases]
     worst = int(np.argmax([value for value, _ in values]))
     return values[worst]
+
+
+def iq_error(i_phasor, q_phasor):
+    """Amplitude error 20 log |Q / I| in dB and phase error in degrees, Q ideally leading I by 90 degrees."""
+    i_phasor = nonzero_phasor(i_phasor, "i_phasor")
+    q_phasor = nonzero_phasor(q_phasor, "q_phasor")
+    ratio = q_phasor / i_phasor
+    phase = math.degrees(cmath.phase(ratio)) - 90.0
+    return 20.0 * math.log10(abs(ratio)), (phase + 180.0) % 360.0 - 180.0
