@@ -10,6 +10,14 @@ C_LOAD = 0.5e-12
 CODES = range(8)
 
 
+def clock_source(f_lo):
+    """lo2x through 50 ohm with 50 ps edges, its high time set by the lo2x_duty parameter where given."""
+    t_clock = 1 / (2 * f_lo)
+    duty = simulate.lo2x_duty()
+    return "\n".join([f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {duty * t_clock - 50e-12} {t_clock})",
+                      "rclk clk lo2x 50"])
+
+
 def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(3))
 
@@ -123,13 +131,12 @@ DRIFT_LIMIT = 3e-3
 def lo_path(f_lo):
     """Gate levels and conduction window of the four switch gates, the mixer as their load."""
     t_lo = 1 / f_lo
-    t_clock = t_lo / 2
     periods = int(np.ceil(GATE_SETTLE / t_lo)) + SAMPLED_PERIODS
     stop = periods * t_lo
     deck = "\n".join([
         simulate.deck_head("* lo path block run"),
         "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", "ven en 0 {vdd}",
-        f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {t_clock / 2 - 50e-12} {t_clock})", "rclk clk lo2x 50",
+        clock_source(f_lo),
         "xdiv vddlo 0 en lo2x li lib lq lqb lo_div2",
         "xphase vddlo 0 en li lib lq lqb p0 p1 p2 p3 lo_phase",
         *[f"xdrv{k} vddlo 0 en p{k} d{k} lo_driver" for k in range(4)],

@@ -1,7 +1,7 @@
 import numpy as np
 
 from benches import blocks, simulate
-from measure import response, rf, tones, waves
+from measure import response, rf, tones, waves, windows
 
 SETTLE = 150e-9
 WINDOW = 200e-9
@@ -12,6 +12,7 @@ TONE_DBM = -60.0
 Z0 = 50.0
 DUT = "xdut rfp rfn lo2x en trim0 trim1 trim2 bbip bbin bbqp bbqn vdda vddlo 0 temrix_rx"
 NAMES = ["v(port)", "i(vport)", "v(bbip)", "v(bbin)", "v(bbqp)", "v(bbqn)", "i(vdda)", "i(vddlo)"]
+GATES = [f"v(xdut.g{k})" for k in range(4)]
 
 
 def emf_amplitude(dbm):
@@ -38,15 +39,13 @@ def port_source(tones_at):
 
 def deck(f_lo, code, tones_at, stop, name, saved=NAMES, enable=None, discharged=False):
     """The whole receiver's deck; enable replaces the steady en source, and discharged starts every node at 0 V."""
-    t_clock = 1 / (2 * f_lo)
     lines = [
         simulate.deck_head(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}"),
         f'.include "{simulate.ROOT / "spice/temrix_rx.spice"}"',
         f'.include "{simulate.ROOT / "benches/board.spice"}"',
         "vdda vdda 0 {vdd}", "vddlo vddlo 0 {vdd}", enable or "ven en 0 {vdd}",
         blocks.trim_sources(code),
-        f"vclk clk 0 pulse(0 {{vdd}} {t_clock / 2} 50p 50p {t_clock / 2 - 50e-12} {t_clock})",
-        "rclk clk lo2x 50",
+        blocks.clock_source(f_lo),
         *port_source(tones_at),
         f"rsource emf sense {Z0}",
         "vport sense port 0",
@@ -83,6 +82,7 @@ def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=())
     i_out = tones.fit(t, wave["v(bbip)"] - wave["v(bbin)"], bb_freqs, window)
     q_out = tones.fit(t, wave["v(bbqp)"] - wave["v(bbqn)"], bb_freqs, window)
     tone_rf = f_lo + F_TONE
+    iq_gain_db, iq_phase_deg = rf.iq_error(i_out[F_TONE], q_out[F_TONE])
     inside = (t >= window[0]) & (t <= window[1])
     supply = -(np.trapezoid(wave["i(vdda)"][inside] + wave["i(vddlo)"][inside], t[inside]) / WINDOW)
     offsets_dc = [np.trapezoid(wave[plus][inside] - wave[minus][inside], t[inside]) / WINDOW
@@ -91,17 +91,37 @@ def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=())
         "gain_db": rf.gain_db(i_out[F_TONE], port[tone_rf]),
         "s11_db": rf.s11_db(port[tone_rf], current[tone_rf]),
         "irr_db": rf.image_rejection_db(i_out[F_TONE], q_out[F_TONE]),
+        "iq_gain_db": iq_gain_db,
+        "iq_phase_deg": iq_phase_deg,
         "response": {offset: abs(i_out[offset]) / emf for offset in offsets},
         "power_mw": supply * simulate.corner()["vdd"] * 1e3,
         "offset_mv": max(abs(value) for value in offsets_dc) * 1e3,
     }
 
 
-def receive(f_lo, code, name):
-    """The tone and pilot tones through the whole receiver, measured over one window with its bandwidth and pole."""
+def gate_windows(t, wave, f_lo, v_t):
+    """The switch gates' windows above the switch threshold over the measured window, and the image
+    rejection that their first harmonics give an ideal four-phase mixer."""
+    gates = [wave[name] for name in GATES]
+    span = (SETTLE, SETTLE + WINDOW)
+    starts, widths = windows.conduction_windows(t, gates, v_t, 1 / f_lo, span)
+    harmonics = windows.first_harmonics(t, gates, v_t, 1 / f_lo, span)
+    return {"starts": starts, "widths": widths,
+            "iq_window_ps": windows.iq_width_difference(widths) / f_lo * 1e12,
+            "lo_irr_db": windows.ideal_mixer_image_rejection_db(harmonics)}
+
+
+def receive(f_lo, code, name, v_t=None):
+    """The tone and pilot tones through the whole receiver, measured over one window with its bandwidth and pole.
+
+    Given the switch threshold v_t, the switch gates are saved and their windows measured too.
+    """
     tones_at = [(f_lo + offset, TONE_DBM, 0.0, None) for offset in OFFSETS]
-    t, wave = simulate_receiver(f_lo, code, tones_at, SETTLE + WINDOW, name)
+    saved = NAMES + GATES if v_t is not None else NAMES
+    t, wave = simulate_receiver(f_lo, code, tones_at, SETTLE + WINDOW, name, saved)
     result = measure_window(t, wave, f_lo, SETTLE, OFFSETS, emf_amplitude(TONE_DBM))
+    if v_t is not None:
+        result["gates"] = gate_windows(t, wave, f_lo, v_t)
     h = [result["response"][offset] for offset in OFFSETS]
     h0, pole = response.single_pole_fit(OFFSETS, h)
     result["bw_mhz"] = response.bandwidth_3db(OFFSETS, h, h0) / 1e6

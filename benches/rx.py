@@ -14,7 +14,7 @@ def main():
     lo = found["lo"]
     print("\n".join(blocks.phase_lines(lo)))
 
-    result = receiver.receive(f_lo, code, "receiver")
+    result = receiver.receive(f_lo, code, "receiver", found["mixer"]["v_t"])
     figures = {"code": code, "gain_db": result["gain_db"], "s11_db": result["s11_db"],
                "gate_on_spread_mv": (max(lo["phase_on"]) - min(lo["phase_on"])) * 1e3,
                "gate_off_spread_mv": (max(lo["phase_off"]) - min(lo["phase_off"])) * 1e3,
@@ -27,6 +27,10 @@ def main():
             "bw_mhz": result["bw_mhz"],
             "pole_mhz": result["pole_mhz"],
             "irr_db": result["irr_db"],
+            "iq_gain_db": result["iq_gain_db"],
+            "iq_phase_deg": result["iq_phase_deg"],
+            "iq_window_ps": result["gates"]["iq_window_ps"],
+            "lo_irr_db": result["gates"]["lo_irr_db"],
             "power_mw": result["power_mw"],
             "offset_mv": result["offset_mv"],
             "gm_ms": found["tia"]["gm"] * 1e3,
@@ -35,6 +39,9 @@ def main():
         if simulate.corner()["process"] == "tt":
             untrimmed = result if code == 4 else receiver.receive(f_lo, 4, "receiver_code4")
             figures["gain_pretrim_db"] = untrimmed["gain_db"]
+    gates = result["gates"]
+    for phase, (start, width) in enumerate(zip(gates["starts"], gates["widths"])):
+        print(f"receiver gate {phase}: start {start:.5f}, window {width:.5f} of the period above {found['mixer']['v_t']:.3f} V")
     simulate.report(figures)
 
 

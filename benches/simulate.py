@@ -38,6 +38,18 @@ def restored(text):
     return re.sub(r"(?m)^\*\*\.(subckt|ends)\b", r".\1", text)
 
 
+def lo2x_duty():
+    """High time of lo2x as a share of its period: 0.5 unless a run sets the lo2x_duty parameter."""
+    value = os.environ.get("SIGNOFF_LO2X_DUTY", "0.5")
+    try:
+        duty = float(value)
+    except ValueError:
+        raise SimulationFailed(f"lo2x_duty = {value!r} is not a number") from None
+    if not 0.3 <= duty <= 0.7:
+        raise SimulationFailed(f"lo2x_duty = {duty} lies outside 0.3 to 0.7")
+    return duty
+
+
 def cells_text():
     return restored(environment_file("NETLIST").read_text())
 
