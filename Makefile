@@ -23,7 +23,7 @@ CORNER ?= ss_1v14_m40
 AT ?=
 TRIM_TAG = $(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT)))))
 
-.PHONY: typ test netlist tools core layout_png corners wake crossed trim model datasheet clean
+.PHONY: typ test netlist tools core layout_png corners wake crossed trim model datasheet attribution clean
 
 typ: tools netlist core
 	signoff sim $(CONFIG) rx --corner tt_1v20_27
@@ -103,6 +103,24 @@ crossed: tools netlist core
 	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
 	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
+
+# the image rejection under mismatch with mismatch left in one group of cells at a time, and in all;
+# every other device of a group's netlists is drawn without it
+ATTRIBUTION = attribution/quadrature.toml
+GROUP_lo = lo_div2 lo_phase lo_driver sw_bias
+GROUP_mixer = mixer bb_cap
+GROUP_tia = tia
+ATTRIBUTION_JOBS ?= 3
+
+attribution: tools netlist core
+	mkdir -p $(foreach group,lo mixer tia,build/attribution/$(group))
+	$(foreach group,lo mixer tia,$(foreach cell,$(CELLS),$(if $(filter $(cell),$(GROUP_$(group))),cp build/netlist/$(cell).spice build/attribution/$(group)/;,$(PYTHON) -m benches.quiet build/netlist/$(cell).spice build/attribution/$(group)/$(cell).spice;)) \
+	  $(if $(filter tia,$(GROUP_$(group))),cp build/extracted/tia_merged.spice build/attribution/$(group)/;,$(PYTHON) -m benches.quiet build/extracted/tia_merged.spice build/attribution/$(group)/tia_merged.spice;))
+	for group in lo mixer tia; do \
+	  signoff sim $(ATTRIBUTION) rx -D group=$$group --corner tt_1v20_27 --samples 8 -j $(ATTRIBUTION_JOBS) --out build/attribution/run_$$group; \
+	done
+	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8 -j $(ATTRIBUTION_JOBS) --out build/attribution/run_all
+	$(PYTHON) -m benches.attribution build/attribution
 
 # doc/datasheet.rst and its plots, committed, from the last signoff run and the records; SIGNOFF may
 # also name a signoff sim folder that holds every bench, and any missing or garbled input fails
