@@ -14,6 +14,9 @@ CROSSINGS = tt_1v20_27,ss_1v14_m40,ff_1v26_85,ss_1v14_85,ff_1v14_85,ff_1v26_m40,
 # the whole receiver where the block runs moved furthest: most gm and power, least gm
 CROSSED_RX = ff_1v26_m40,ss_1v14_85
 CROSSED_BLOCKER = ss_1v14_85
+# the divider's toggle margin where it is slowest
+CROSSED_LO = ss_1v14_m40,ss_1v14_85
+F_TOGGLE = 2.2875e9
 RECORD_VIEWS = the tia from its merged extraction, the other cells schematic
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
@@ -68,13 +71,31 @@ test: tools netlist core
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) -m pytest -q tests || status=1; exit $$status
 
-# records of what CI leaves out, committed with the command that wrote them
+# records of what CI leaves out, committed with the command that wrote them; the runs share the cores,
+# and the record is written only when every one of them has passed
+CORNER_SAMPLES = 16
+DUTIES = 0.45,0.48,0.52,0.55
+
 corners: tools netlist core
-	@mkdir -p records
+	@mkdir -p records build/corners
+	pids=(); \
+	signoff sim $(CONFIG) corners -j 3 >build/corners/codes.txt 2>&1 & pids+=($$!); \
+	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples $(CORNER_SAMPLES) -j 4 --out build/signoff/corners_rx >build/corners/rx.txt 2>&1 & pids+=($$!); \
+	signoff sim $(CONFIG) lo --corner tt_1v20_27 --samples $(CORNER_SAMPLES) -j 2 --out build/signoff/corners_lo >build/corners/lo.txt 2>&1 & pids+=($$!); \
+	signoff sim $(CONFIG) lo --corner ss_1v14_m40,ff_1v26_85 -j 2 --out build/signoff/corners_lo_ends >build/corners/lo_ends.txt 2>&1 & pids+=($$!); \
+	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 0 --at lo2x_duty=$(DUTIES) -j 2 --out build/signoff/corners_duty >build/corners/duty.txt 2>&1 & pids+=($$!); \
+	signoff sim $(CONFIG) stress --corner ff_1v26_85 -j 1 >build/corners/stress.txt 2>&1 & pids+=($$!); \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	cat build/corners/*.txt; exit $$status
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  signoff sim $(CONFIG) corners; \
-	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8; \
-	  signoff sim $(CONFIG) stress --corner ff_1v26_85; } 2>&1 | tee records/corners.txt
+	  cat build/corners/codes.txt build/corners/rx.txt build/corners/lo.txt build/corners/lo_ends.txt build/corners/duty.txt \
+	    build/corners/stress.txt; \
+	  echo; echo "The lo testbench's switch gate windows, which signoff's summary lines cut short:"; echo; \
+	  for run in build/signoff/corners_lo/spec/lo/tt_1v20_27 build/signoff/corners_lo_ends/spec/lo/*; do \
+	    echo "lo $$(basename $$run): $$(tr '\n' ' ' <$$run/post.log)"; done; \
+	  echo; echo "Each mismatch sample of the rx testbench beside the lo testbench's figure of the same seed:"; echo; \
+	  $(PYTHON) -m benches.attribution samples build/signoff/corners_rx/spec/rx build/signoff/corners_lo/spec/lo; } >build/corners.txt
+	mv build/corners.txt records/corners.txt
 
 wake: tools netlist core
 	@mkdir -p records
@@ -101,6 +122,8 @@ crossed: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
+	  signoff sim $(CROSSED) lo --corner $(CROSSED_LO) --at flo2x=1.736e9,$(F_TOGGLE) --out build/signoff/crossed_lo; \
+	  for run in build/signoff/crossed_lo/spec/lo/*; do echo "lo $$(basename $$run): $$(tr '\n' ' ' <$$run/post.log)"; done; \
 	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
 

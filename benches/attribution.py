@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import records
+from benches import records, simulate
 from model import quadrature, receiver
 
 GATE = re.compile(r"^receiver gate (?P<phase>\d): start (?P<start>\S+), window (?P<width>\S+) of the period above \S+ V$")
@@ -55,6 +55,40 @@ def samples(folder, mismatch=True):
     return found
 
 
+def seed(run):
+    name = run.name
+    if "_sample_" not in name:
+        raise ValueError(f"{run} is not a mismatch sample")
+    return int(name.rsplit("_sample_", 1)[1])
+
+
+def sample_table(rx_folder, lo_folder):
+    """Each seed's receiver figures beside the LO testbench's figure of the same seed, and the worst."""
+    rx, lo = {}, {}
+    for run in records.run_folders(rx_folder):
+        if "_sample_" in run.name:
+            rx[seed(run)], _, _ = rx_run((run / "command.log").read_text(), run / "command.log")
+    for run in records.run_folders(lo_folder):
+        if "_sample_" in run.name:
+            lo[seed(run)] = records.printed((run / "post.log").read_text(), run / "post.log")
+    if not rx or sorted(rx) != sorted(lo):
+        raise ValueError(f"the rx seeds {sorted(rx)} and the lo seeds {sorted(lo)} differ")
+    lines = ["| seed | image rejection (dB) | I/Q amplitude error (dB) | phase error (deg) | output offset (mV) | "
+             "gain (dB) | code | LO windows alone, ideal mixer (dB) |", "|---|---|---|---|---|---|---|---|"]
+    for k in sorted(rx):
+        run = rx[k]
+        lines.append(f"| {k} | {run['irr_db']:.1f} | {run['iq_gain_db']:+.3f} | {run['iq_phase_deg']:+.2f} | "
+                     f"{run['offset_mv']:.2f} | {run['gain_db']:.2f} | {run['code']:.0f} | {lo[k]['irr_db']:.1f} |")
+    worst = min(rx, key=lambda k: rx[k]["irr_db"])
+    gains = [run["gain_db"] for run in rx.values()]
+    lines += ["", f"Worst image rejection {rx[worst]['irr_db']:.1f} dB (seed {worst}), with an I/Q amplitude error of "
+              f"{rx[worst]['iq_gain_db']:+.3f} dB and a phase error of {rx[worst]['iq_phase_deg']:+.2f} degrees; the LO "
+              f"windows of that seed alone give {lo[worst]['irr_db']:.1f} dB. Worst output offset "
+              f"{max(run['offset_mv'] for run in rx.values()):.2f} mV. Gain {min(gains):.2f} to {max(gains):.2f} dB "
+              f"over {len(rx)} samples."]
+    return lines
+
+
 def row(group, runs):
     irr = [run["irr_db"] for run in runs]
     gain = np.array([run["iq_gain_db"] for run in runs])
@@ -67,8 +101,12 @@ def row(group, runs):
 
 
 def main(argv):
+    if len(argv) == 3 and argv[0] == "samples":
+        print("\n".join(sample_table(Path(argv[1]), Path(argv[2]))))
+        return 0
     if len(argv) != 1:
-        print("usage: python3 -m benches.attribution FOLDER (holding run_all, run_lo, run_mixer, run_tia)", file=sys.stderr)
+        print("usage: python3 -m benches.attribution FOLDER (holding run_all, run_lo, run_mixer, run_tia)\n"
+              "       python3 -m benches.attribution samples SPEC_FOLDER/rx SPEC_FOLDER/lo", file=sys.stderr)
         return 2
     folder = Path(argv[0])
     print("| mismatch in | samples | image rejection, worst (dB) | median (dB) | I/Q amplitude error, sigma (dB) | "
@@ -86,8 +124,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(lambda: sys.exit(main(sys.argv[1:])))

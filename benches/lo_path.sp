@@ -1,6 +1,6 @@
 temrix lo path from lo2x to the mixer switch gates
 
-.param vdd=1.2 flo2x=1.736e9 enable=1
+.param vdd=1.2 flo2x=1.736e9 enable=1 lo2x_duty=0.5
 
 .csparam supply={vdd}
 .csparam lo_period={2/flo2x}
@@ -12,7 +12,7 @@ vdda vdda 0 {vdd}
 vbb bb 0 0.55
 
 * 2xlo through 50 ohm with 50 ps edges, en rising at 1 ns
-vlo lo_source 0 pulse(0 {vdd} 0 50p 50p {0.5/flo2x-50p} {1/flo2x})
+vlo lo_source 0 pulse(0 {vdd} 0 50p 50p {lo2x_duty/flo2x-50p} {1/flo2x})
 rlo lo_source lo2x 50
 ven en 0 pulse(0 {enable*vdd} 1n 100p 100p 1 2)
 
@@ -34,7 +34,18 @@ xsw2b bb g2 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xsw3a bb g3 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xsw3b bb g3 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 
+* a lone switch for its threshold
+vgt gt 0 1.5
+vst st 0 0.56
+xswt st gt bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
+
 .control
+* switch threshold, extrapolated from two points of the triode conductance
+dc vgt 1.25 1.5 0.25
+let g_switch = -i(vst)/0.01
+let vt_switch = 1.5 - 0.25*g_switch[1]/(g_switch[1] - g_switch[0])
+print vt_switch
+
 save v(en) v(i) v(q) v(p0) v(p1) v(p2) v(p3) v(g0) v(g1) v(g2) v(g3)
 save v(xbias.vgb) v(xdiv.vdd_gated) v(xdiv.run) i(vddlo) i(vdda)
 
@@ -143,6 +154,11 @@ print g01_overlap_ps g12_overlap_ps g23_overlap_ps g30_overlap_ps
 print p01_overlap_ps p12_overlap_ps p23_overlap_ps p30_overlap_ps
 print i_period_ps iq_skew_rise_ps iq_skew_fall_ps
 print ivddlo_ma ivdda_ua power_mw
+
+* the gates of the sampled periods for the post script
+set wr_singlescale
+set wr_vecnames
+wrdata lo_gates.txt v(g0) v(g1) v(g2) v(g3)
 
 * en low with the lo running, mean over 40 lo periods
 alterparam enable=0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import records
+from benches import records, simulate
 from model import population, receiver
 
 CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ff_1v26_85")
@@ -181,8 +181,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(lambda: sys.exit(main(sys.argv[1:])))

@@ -47,3 +47,32 @@ def test_quiet_refuses_a_netlist_without_kit_devices_or_with_mm_ok_set():
         quiet.quiet("cw1 a vss 2f m=1\n")
     with pytest.raises(ValueError, match="already"):
         quiet.quiet("XM1 d g s b sg13_lv_nmos w=1u l=0.13u mm_ok=1\n")
+
+
+def write_runs(tmp_path, irrs, lo_irrs):
+    rx, lo = tmp_path / "rx", tmp_path / "lo"
+    for k, (irr, lo_irr) in enumerate(zip(irrs, lo_irrs), 1):
+        run = rx / f"tt_1v20_27_sample_{k}"
+        run.mkdir(parents=True)
+        text = RUN.replace("irr_db = 24.2", f"irr_db = {irr}")
+        (run / "command.log").write_text(text + "offset_mv = 1.5\ngain_db = 25.7\ncode = 4\n")
+        run = lo / f"tt_1v20_27_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"irr_db = {lo_irr}\niq_window_ps = 3.0\n")
+    return rx, lo
+
+
+def test_sample_table_names_the_worst_seed_in_either_order(tmp_path):
+    rx, lo = write_runs(tmp_path / "a", [31.0, 27.5], [40.0, 35.0])
+    assert "Worst image rejection 27.5 dB (seed 2)" in attribution.sample_table(rx, lo)[-1]
+    assert "alone give 35.0 dB" in attribution.sample_table(rx, lo)[-1]
+    rx, lo = write_runs(tmp_path / "b", [27.5, 31.0], [35.0, 40.0])
+    assert "Worst image rejection 27.5 dB (seed 1)" in attribution.sample_table(rx, lo)[-1]
+
+
+def test_sample_table_refuses_unequal_seeds(tmp_path):
+    rx, lo = write_runs(tmp_path, [31.0, 27.5], [40.0, 35.0])
+    (lo / "tt_1v20_27_sample_2" / "post.log").unlink()
+    (lo / "tt_1v20_27_sample_2").rmdir()
+    with pytest.raises(ValueError, match="differ"):
+        attribution.sample_table(rx, lo)

@@ -1,0 +1,39 @@
+import os
+from pathlib import Path
+
+from benches import simulate
+from measure import waves, windows
+
+GATES = [f"v(g{k})" for k in range(4)]
+SAMPLED_PERIODS = 16
+
+
+def gate_figures(t, gates, t_lo, v_t):
+    """Windows above the switch threshold over the last sampled periods, and the image rejection that
+    their first harmonics give an ideal four-phase mixer."""
+    span = (t[-1] - SAMPLED_PERIODS * t_lo, t[-1])
+    starts, widths = windows.conduction_windows(t, gates, v_t, t_lo, span)
+    harmonics = windows.first_harmonics(t, gates, v_t, t_lo, span)
+    figures = {"irr_db": windows.ideal_mixer_image_rejection_db(harmonics),
+               "iq_window_ps": windows.iq_width_difference(widths) * t_lo * 1e12,
+               "window_sum": sum(widths)}
+    figures |= {f"window{k}": width for k, width in enumerate(widths)}
+    figures |= {f"start{k}": start for k, start in enumerate(starts) if k}
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log = (folder / "run.log").read_text()
+    t_lo = simulate.measured(log, "lo_period_ps") * 1e-12
+    v_t = simulate.measured(log, "vt_switch")
+    divider_period = simulate.measured(log, "i_period_ps") * 1e-12
+    if abs(divider_period / t_lo - 1) > 0.01:
+        raise simulate.SimulationFailed(f"the divider's period is {divider_period * 1e12:.1f} ps, not the LO's {t_lo * 1e12:.1f} ps")
+    t, wave = waves.read_wrdata(folder / "lo_gates.txt", GATES)
+    figures = gate_figures(t, [wave[name] for name in GATES], t_lo, v_t)
+    simulate.report({"vt_switch_v": v_t, "divider_period_ps": divider_period * 1e12, **figures})
+
+
+if __name__ == "__main__":
+    simulate.main(main)
