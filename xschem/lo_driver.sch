@@ -41,7 +41,7 @@ N 1260 -370 1260 -340 {lab=vss}
 C {lab_pin.sym} 1260 -340 2 0 {name=l14 sig_type=std_logic lab=vss}
 T {holds ripple near 50 mV per edge} 1220 -320 0 0 0.2 0.2 {}
 T {tapered chain} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -60 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -60 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 80 -30 80 0 {lab=stage1}
 C {lab_pin.sym} 80 0 2 0 {name=l15 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 40 -60 0 0 {name=l16 sig_type=std_logic lab=in}
@@ -49,15 +49,15 @@ N 80 -90 80 -120 {lab=vdd_gated}
 C {lab_pin.sym} 80 -120 2 0 {name=l17 sig_type=std_logic lab=vdd_gated}
 C {lab_pin.sym} 80 -60 2 0 {name=l18 sig_type=std_logic lab=vdd_gated}
 T {p twice n for equal edges} 20 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -60 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -60 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 480 -90 480 -120 {lab=stage1}
 C {lab_pin.sym} 480 -120 2 0 {name=l19 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 440 -60 0 0 {name=l20 sig_type=std_logic lab=in}
 N 480 -30 480 0 {lab=vss}
 C {lab_pin.sym} 480 0 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -60 2 0 {name=l22 sig_type=std_logic lab=vss}
-T {about 6 fF on the phase line} 420 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -60 0 0 {name=MP2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 12 fF on the phase line, wide for matching} 420 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -60 0 0 {name=MP2 l=0.13u w=16.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 880 -30 880 0 {lab=stage2}
 C {lab_pin.sym} 880 0 2 0 {name=l23 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 840 -60 0 0 {name=l24 sig_type=std_logic lab=stage1}
@@ -65,14 +65,14 @@ N 880 -90 880 -120 {lab=vdd_gated}
 C {lab_pin.sym} 880 -120 2 0 {name=l25 sig_type=std_logic lab=vdd_gated}
 C {lab_pin.sym} 880 -60 2 0 {name=l26 sig_type=std_logic lab=vdd_gated}
 T {p twice n for equal edges} 820 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MN2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MN2 l=0.13u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1280 -90 1280 -120 {lab=stage2}
 C {lab_pin.sym} 1280 -120 2 0 {name=l27 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 1240 -60 0 0 {name=l28 sig_type=std_logic lab=stage1}
 N 1280 -30 1280 0 {lab=vss}
 C {lab_pin.sym} 1280 0 2 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -60 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {taper of three} 1220 20 0 0 0.2 0.2 {}
+T {taper near two} 1220 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -60 0 0 {name=MP3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1680 -30 1680 0 {lab=stage3}
 C {lab_pin.sym} 1680 0 2 0 {name=l31 sig_type=std_logic lab=stage3}
@@ -81,14 +81,15 @@ N 1680 -90 1680 -120 {lab=vdd_gated}
 C {lab_pin.sym} 1680 -120 2 0 {name=l33 sig_type=std_logic lab=vdd_gated}
 C {lab_pin.sym} 1680 -60 2 0 {name=l34 sig_type=std_logic lab=vdd_gated}
 T {p twice n for equal edges} 1620 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -60 0 0 {name=MN3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -60 0 0 {name=MN3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 -90 2080 -120 {lab=stage3}
 C {lab_pin.sym} 2080 -120 2 0 {name=l35 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 2040 -60 0 0 {name=l36 sig_type=std_logic lab=stage2}
 N 2080 -30 2080 0 {lab=vss}
 C {lab_pin.sym} 2080 0 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -60 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {taper near three} 2020 20 0 0 0.2 0.2 {}
+T {weak pull-down delays the rising gate edge,} 2020 20 0 0 0.2 0.2 {}
+T {so adjacent windows never overlap} 2020 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -60 0 0 {name=MP4 l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2480 -30 2480 0 {lab=out}
 C {lab_pin.sym} 2480 0 2 0 {name=l39 sig_type=std_logic lab=out}
