@@ -170,6 +170,41 @@ def trim_record(path):
     return {"where": where, "rows": rows, "tester": tester, "model": chosen, **header}
 
 
+DUTY = re.compile(r"^tt_1v20_27 lo2x_duty=(?P<duty>[0-9.]+)$")
+
+
+def duty_record(path, limit):
+    """Image rejection and gain at tt_1v20_27 against the lo2x duty cycle, from the corners record, and the
+    range of duty cycles over which the image rejection meets limit."""
+    text = read_text(path, "corners record")
+    header = record_header(text, path)
+    try:
+        found = records.figures(text, "rx")
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    rows = {}
+    for where, values in found.items():
+        match = DUTY.match(where)
+        duty = float(match["duty"]) if match else 0.5 if where == TYPICAL else None
+        if duty is None:
+            continue
+        if "irr_db" not in values or "gain_db" not in values:
+            raise InputError(f"{path}: the rx line at {where} has no irr_db or gain_db")
+        rows[duty] = (values["irr_db"], values["gain_db"])
+    if len(rows) < 3 or 0.5 not in rows:
+        raise InputError(f"{path}: the lo2x duty sweep needs 50% and at least two other duty cycles, found {sorted(rows)}")
+    duties = sorted(rows)
+    centre = duties.index(0.5)
+    if rows[0.5][0] < limit:
+        raise InputError(f"{path}: the image rejection misses {limit:g} dB even at 50% duty")
+    low, high = centre, centre
+    while low > 0 and rows[duties[low - 1]][0] >= limit:
+        low -= 1
+    while high < len(duties) - 1 and rows[duties[high + 1]][0] >= limit:
+        high += 1
+    return {"rows": [(duty, *rows[duty]) for duty in duties], "low": duties[low], "high": duties[high], **header}
+
+
 def noise_record(path, corners):
     """Noise figure estimate against code at each corner from the model's record."""
     text = read_text(path, "model record")
@@ -650,6 +685,16 @@ def document(inputs, plots):
         "In receive mode the trim pins must be held at the code chosen at test.",
         "The conversion gain is the amplitude of the differential I output at 5 MHz over the amplitude of the",
         "port voltage at the tone, with the board network below between a 50 ohm port and the RF pins.")
+    duty = inputs["duty"]
+    lines += paragraph(
+        "The I switch windows last the high time of the divider's clock and the Q windows its low time, so",
+        "the image rejection depends on the duty cycle of lo2x.",
+        f"The quadrature row's {quadrature_limit(limits):g} dB holds for lo2x duty cycles from {duty['low'] * 100:g}% to",
+        f"{duty['high'] * 100:g}% at {TYPICAL} (records/corners.txt, written by {duty['command']} at {duty['revision']},",
+        f"{duty['views']}), and the clock source must stay within that range.")
+    lines += table(["lo2x duty (%)", "Image rejection (dB)", "Gain (dB)"], [
+        [f"{duty_cycle * 100:g}", f"{irr:.1f}", f"{gain:.2f}"] for duty_cycle, irr, gain in duty["rows"]],
+        widths=[30, 35, 35])
     lines += paragraph(
         "In power-down, thick-oxide headers disconnect every block from its supply, so a running LO draws no",
         "current inside the macro. With the LO held static every switch gate settles to vgb, and no switch",
@@ -795,6 +840,13 @@ def document(inputs, plots):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def quadrature_limit(limits):
+    found = [spec["min"] for spec in limits if spec["name"] == "quadrature"]
+    if len(found) != 1:
+        raise InputError("the limits hold no single quadrature row")
+    return found[0]
+
+
 def gather(signoff, tia_signoff, records_folder, model_path):
     limits, corners = limit_rows([ROOT / path for path in LIMITS])
     check_pins()
@@ -812,6 +864,7 @@ def gather(signoff, tia_signoff, records_folder, model_path):
         "noise": noise_record(model_path, corners),
         "population": population_record(model_path),
         "recovery": recovery_record(Path(records_folder) / "wake.txt", corners),
+        "duty": duty_record(Path(records_folder) / "corners.txt", quadrature_limit(limits)),
     }
     trims = []
     for tag in TRIM_RECORDS:

@@ -377,6 +377,42 @@ def test_pins_and_board_agree_with_the_project():
     assert model.S11_LIMIT == -10
 
 
+# lo2x duty sweep
+
+def duty_text(irrs):
+    lines = [CORNERS_HEADER]
+    for duty, irr in irrs.items():
+        where = "tt_1v20_27" if duty == 0.5 else f"tt_1v20_27 lo2x_duty={duty}"
+        lines.append(f"rx {where}: code=4, gain_db=26.0{int(duty * 100)}, irr_db={irr}")
+    return "\n".join(lines) + "\n"
+
+
+CORNERS_HEADER = "# written by make corners at 1234567, the tia from its merged extraction, the other cells schematic"
+
+
+def test_duty_range_around_fifty_percent(tmp_path):
+    path = tmp_path / "corners.txt"
+    path.write_text(duty_text({0.45: 22.0, 0.48: 31.0, 0.5: 47.0, 0.52: 33.0, 0.55: 24.0}))
+    found = datasheet.duty_record(path, 25)
+    assert (found["low"], found["high"]) == (0.48, 0.52)
+    assert found["rows"][0] == (0.45, 22.0, 26.045)
+    path.write_text(duty_text({0.55: 26.0, 0.52: 33.0, 0.5: 47.0, 0.48: 31.0, 0.45: 24.0}))
+    assert (datasheet.duty_record(path, 25)["low"], datasheet.duty_record(path, 25)["high"]) == (0.48, 0.55)
+
+
+def test_duty_record_missing_fifty_percent_or_garbled_fails(tmp_path):
+    path = tmp_path / "corners.txt"
+    path.write_text(duty_text({0.45: 22.0, 0.48: 31.0, 0.52: 33.0}))
+    with pytest.raises(datasheet.InputError, match="50%"):
+        datasheet.duty_record(path, 25)
+    path.write_text(duty_text({0.45: 22.0, 0.5: 47.0, 0.55: 24.0}).replace("irr_db=47.0", "irr_db=forty"))
+    with pytest.raises(datasheet.InputError):
+        datasheet.duty_record(path, 25)
+    path.write_text(duty_text({0.45: 22.0, 0.5: 20.0, 0.55: 24.0}))
+    with pytest.raises(datasheet.InputError, match="even at 50%"):
+        datasheet.duty_record(path, 25)
+
+
 # whole datasheet
 
 def trim_text(where, shift):
@@ -424,6 +460,7 @@ def project(tmp_path_factory):
         (records / f"trim_{tag}.txt").write_text(trim_text(where, shift))
     (records / "model.txt").write_text(noise_text(corners) + POPULATION_TEXT)
     (records / "wake.txt").write_text(wake_text(corners))
+    (records / "corners.txt").write_text(duty_text({0.45: 22.0, 0.48: 31.0, 0.5: 47.0, 0.52: 33.0, 0.55: 24.0}))
     (base / "doc").mkdir()
     return base
 
@@ -442,6 +479,7 @@ def test_datasheet_from_a_complete_set(project):
     assert "   * - nf_stretch (stretch)\n     - stretch goal on noise.nf_db\n" in text
     assert "     - at most 1.5\n     - 0.5\n     - 0.5 (median of 4)\n     - 0.7\n     - us\n     - 12" in text
     assert "verdict PASS" in text and "Magic's extraction" in text
+    assert "duty cycles from 48% to\n52%" in text or "duty cycles from 48% to 52%" in text
     assert "     - 0.120\n" in text and "99.9% hold that window" in text
     plots = sorted((project / "doc").glob("*.png"))
     assert len(plots) == 5
@@ -451,7 +489,8 @@ def test_datasheet_from_a_complete_set(project):
 
 
 @pytest.mark.parametrize("missing", [
-    "records/trim_ff_1v26_85_at_vdd1.2_temp27.txt", "records/model.txt", "records/wake.txt", "temrix/spec/rx915/ff_1v26_85",
+    "records/trim_ff_1v26_85_at_vdd1.2_temp27.txt", "records/model.txt", "records/wake.txt", "records/corners.txt",
+    "temrix/spec/rx915/ff_1v26_85",
     "temrix/spec/wake/ss_1v14_m40_force_1.0_sample_1", "temrix/spec/values.csv", "tia/report.json",
     "temrix/spec/stability",
 ])
