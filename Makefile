@@ -17,6 +17,7 @@ CROSSED_BLOCKER = ss_1v14_85
 # the divider's toggle margin where it is slowest
 CROSSED_LO = ss_1v14_m40,ss_1v14_85
 F_TOGGLE = 2.2875e9
+CROSSED_JOBS ?= 8
 RECORD_VIEWS = the tia from its merged extraction, the other cells schematic
 SHELL = /bin/bash
 .SHELLFLAGS = -eo pipefail -c
@@ -121,10 +122,10 @@ trim: tools netlist core
 crossed: tools netlist core
 	@mkdir -p records
 	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS); done; \
-	  signoff sim $(CROSSED) lo --corner $(CROSSED_LO) --at flo2x=1.736e9,$(F_TOGGLE) --out build/signoff/crossed_lo; \
+	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS) -j $(CROSSED_JOBS); done; \
+	  signoff sim $(CROSSED) lo --corner $(CROSSED_LO) --at flo2x=1.736e9,$(F_TOGGLE) -j $(CROSSED_JOBS) --out build/signoff/crossed_lo; \
 	  for run in build/signoff/crossed_lo/spec/lo/*; do echo "lo $$(basename $$run): $$(tr '\n' ' ' <$$run/post.log)"; done; \
-	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX); \
+	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX) -j $(CROSSED_JOBS); \
 	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
 
 # the image rejection under mismatch with mismatch left in one group of cells at a time, and in all;
