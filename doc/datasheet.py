@@ -149,13 +149,18 @@ def record_header(text, path):
     return match.groupdict()
 
 
-def trim_record(path):
-    text = read_text(path, "trim record")
+def record_figures(path, what, bench):
+    """A record's header and the figures of one bench's lines in it."""
+    text = read_text(path, what)
     header = record_header(text, path)
     try:
-        found = records.figures(text, "trim")
+        return header, records.figures(text, bench)
     except ValueError as error:
         raise InputError(f"{path}: {error}") from None
+
+
+def trim_record(path):
+    header, found = record_figures(path, "trim record", "trim")
     if len(found) != 1:
         raise InputError(f"{path}: holds {len(found)} trim conditions, not one")
     (where, values), = found.items()
@@ -176,12 +181,7 @@ DUTY = re.compile(r"^tt_1v20_27 lo2x_duty=(?P<duty>[0-9.]+)$")
 def duty_record(path, limit):
     """Image rejection and gain at tt_1v20_27 against the lo2x duty cycle, from the corners record, and the
     range of duty cycles over which the image rejection meets limit."""
-    text = read_text(path, "corners record")
-    header = record_header(text, path)
-    try:
-        found = records.figures(text, "rx")
-    except ValueError as error:
-        raise InputError(f"{path}: {error}") from None
+    header, found = record_figures(path, "corners record", "rx")
     rows = {}
     for where, values in found.items():
         match = DUTY.match(where)
