@@ -85,16 +85,18 @@ corners: tools netlist core
 	signoff sim $(CONFIG) corners -j 3 >build/corners/codes.txt 2>&1 & pids+=($$!); \
 	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples $(CORNER_SAMPLES) -j 4 --out build/signoff/corners_rx >build/corners/rx.txt 2>&1 & pids+=($$!); \
 	signoff sim $(CONFIG) lo --corner tt_1v20_27 --samples $(CORNER_SAMPLES) -j 2 --out build/signoff/corners_lo >build/corners/lo.txt 2>&1 & pids+=($$!); \
+	signoff sim $(CONFIG) lo --corner tt_1v20_27 -j 1 --out build/signoff/corners_lo_typ >build/corners/lo_typ.txt 2>&1 & pids+=($$!); \
 	signoff sim $(CONFIG) lo --corner ss_1v14_m40,ff_1v26_85 -j 2 --out build/signoff/corners_lo_ends >build/corners/lo_ends.txt 2>&1 & pids+=($$!); \
 	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 0 --at lo2x_duty=$(DUTIES) -j 2 --out build/signoff/corners_duty >build/corners/duty.txt 2>&1 & pids+=($$!); \
 	signoff sim $(CONFIG) stress --corner ff_1v26_85 -j 1 >build/corners/stress.txt 2>&1 & pids+=($$!); \
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	cat build/corners/*.txt; exit $$status)
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  cat build/corners/codes.txt build/corners/rx.txt build/corners/lo.txt build/corners/lo_ends.txt build/corners/duty.txt \
+	  cat build/corners/codes.txt build/corners/rx.txt build/corners/lo.txt build/corners/lo_typ.txt build/corners/lo_ends.txt \
+	    build/corners/duty.txt \
 	    build/corners/stress.txt; \
 	  echo; echo "The lo testbench's switch gate windows, which signoff's summary lines cut short:"; echo; \
-	  for run in build/signoff/corners_lo/spec/lo/tt_1v20_27 build/signoff/corners_lo_ends/spec/lo/*; do \
+	  for run in build/signoff/corners_lo_typ/spec/lo/* build/signoff/corners_lo_ends/spec/lo/*; do \
 	    echo "lo $$(basename $$run): $$(tr '\n' ' ' <$$run/post.log)"; done; \
 	  echo; echo "Each mismatch sample of the rx testbench beside the lo testbench's figure of the same seed:"; echo; \
 	  $(PYTHON) -m benches.attribution samples build/signoff/corners_rx/spec/rx build/signoff/corners_lo/spec/lo; } >build/corners.txt
