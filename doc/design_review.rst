@@ -197,17 +197,18 @@ the row, bench or record that exercises it.
        locked corners do not hold: slow and hot at low supply, fast and hot at low supply, fast and cold
        at high supply, and rsil and MIM against the transistors.
      - minor
-     - None needed. The block runs, the stability and power-down testbenches, and the whole receiver at
-       the two crossings that moved furthest met every row.
+     - The block runs, the stability and power-down testbenches, and the whole receiver at the two
+       crossings that moved furthest met every row on the first cut. Since the LO windows leave a gap,
+       the bandwidth at ss, 1.14 V, 85 C is 7.8 MHz against 8 MHz, listed in ``signoff/pending``.
      - ``make crossed`` record
    * - X2
      - Under mismatch the four LO phases differ by up to 1.5% of the period. The worst of eight seeded
-       samples at tt_1v20_27 gave 24.3 dB of image rejection, with I and Q 0.86 dB and 3.6 degrees apart,
-       against the row's 25 dB, which the nominal circuit meets with 41.4 dB.
+       samples at tt_1v20_27 gave 24.3 dB of image rejection, with I and Q 0.90 dB and 3.7 degrees apart,
+       against the row's 25 dB, which the nominal circuit met with 41.4 dB.
      - serious
-     - Open. The quadrature row runs without mismatch, so this case is listed in ``signoff/pending``
-       with its figure until the LO path's timing is matched.
-     - ``make corners`` record, rx testbench with eight samples
+     - The cause was the overlap of adjacent windows (L2 below). The windows now leave a gap, and the
+       same seed gives 33.0 dB, and the worst of the eight samples in CI is 33.0 dB.
+     - row quadrature_mismatch, ``make corners`` record with 16 samples
    * - X3
      - The three compound corners cannot separate process from supply and temperature, yet rsil alone
        moves 1.49 times from -40 C to 85 C at a fixed code, about 1.4 dB of gain. A share of trimmed parts
@@ -218,3 +219,72 @@ the row, bench or record that exercises it.
        condition, and quotes the share in the window at the test condition and held over the whole
        range with the one code.
      - ``make model`` record, ``make trim`` records at the test condition
+   * - D1
+     - The kit gives every instance one length error of 2 nm sigma whatever its width, so wider devices
+       were expected not to shrink the LO path's share of the window spread, and longer PMOS were
+       proposed in the divider, phase gates and first driver stage.
+     - serious
+     - Measured before any change, at these sizes the threshold term dominates. Doubling every width in
+       lo_div2 took its window spread from 0.0035 to 0.0026 of the period, while longer PMOS (0.2 um) gave
+       0.0031. The repair doubles every width in lo_div2, lo_phase and the first two driver stages
+       (0.8 mW more at tt_1v20_27) and removes the overlap of adjacent windows (L2), and the divider
+       still toggles at 2.29 GHz at ss_1v14_m40 and at ss, 1.14 V, 85 C.
+     - row quadrature_mismatch, ``make corners`` record, ``make crossed`` toggle runs
+   * - D2
+     - The kit draws its random values in netlist order and skips the draw of a device without
+       mismatch, so rerunning one seed with mismatch in one block does not reproduce the failing part,
+       and a change of the instance count makes seed k another part.
+     - serious
+     - Attribution by spread over eight seeds per group of cells, and the repair judged on the 16
+       samples of the ``make corners`` record. The LO path comes first in the netlist, so its seeds
+       match the full run's, which the table shows.
+     - ``make attribution``, the table in ``failure_quadrature_mismatch.rst``
+   * - D3
+     - With lo2x at exactly 50% the en-gated input stage leaves clock_in at 52.1%, and the splitter and
+       latches cancel only part of it, so the I windows are about 3 ps wider than the Q windows at
+       tt_1v20_27.
+     - serious
+     - Not met. A duty-neutral input and matched splitter stages were built and simulated in several
+       forms, and none held the I-minus-Q window difference under 1 ps at all three corners (the failure
+       note gives the figures). The circuit keeps its input stage and splitter, with 4.2, -1.2 and 7.7 ps at
+       tt_1v20_27, ss_1v14_m40 and ff_1v26_85 at the receiver's switch gates, and the item stands in ``signoff/pending``.
+     - lo testbench at every corner in the ``make corners`` record
+   * - D4
+     - The tia pair and the LO windows alone do not add up to the failing sample.
+     - minor
+     - Attribution on the whole receiver. The tias add an I/Q amplitude error of 0.09 dB sigma and the
+       mixer none, so neither is changed.
+     - ``make attribution``
+   * - D5
+     - The costs of the LO core plan were understated.
+     - minor
+     - CI's wall time is recorded in the README. The drawn LO core follows on this circuit.
+     - CI wall time in the README
+   * - L1
+     - Image rejection under mismatch was not a gate, and the failing sample stood in a record only.
+     - serious
+     - The locked row quadrature_mismatch runs eight seeded samples of the whole receiver at
+       tt_1v20_27 in CI.
+     - row quadrature_mismatch
+   * - L2
+     - The failure note blamed the window widths, which account for 0.1 to 0.2 dB of the 0.9 dB
+       amplitude error of the failing sample.
+     - serious
+     - The attribution puts the error in the LO path, through the overlap of adjacent windows: while
+       two switches conduct at once, rfp joins an I node to a Q node. The note is corrected and the
+       windows now leave a gap at every phase boundary.
+     - ``failure_quadrature_mismatch.rst``, row quadrature_mismatch
+   * - L3
+     - The I windows last the internal clock's high time, so the image rejection depends on the duty
+       cycle of the user's lo2x, and the datasheet was silent on it.
+     - minor
+     - The rx testbench runs at lo2x duty cycles of 45, 48, 52 and 55% at tt_1v20_27, and the README
+       and datasheet state the range over which the quadrature row holds.
+     - ``make corners`` record
+   * - L4
+     - The model imported the testbenches to read signoff's printed lines, and half of
+       ``model/population.py`` wrote the record.
+     - minor
+     - The record writing and its parsing moved to ``benches/population_record.py``. The model keeps
+       the fit, the sampling, the trim and the surrogate.
+     - no test, the structure itself
