@@ -136,13 +136,13 @@ number of instances, so every seed is the same part throughout, and seed 8 is th
 
 The currents of attempts 1 to 2b come from the short LO-only runs outside the records, and that of
 attempt 3 from the lo testbench of the ``make corners`` record. Attempt 1 ran with
-``signoff sim signoff/temrix.toml rx`` on the driver change alone, and attempts 2a
-and 2b through a scratch configuration of the same testbench on edited netlists. Attempt 3 is the committed circuit, and its figures come from the rx testbench of the clean-clone CI
-run, whose quadrature_mismatch row runs the same eight seeds. The ``make corners`` record adds seeds 9
-to 16. With attempt 1 the gain at the chosen code was 26.07, 25.66 and
-26.26 dB and S11 -22.7, -21.1 and -21.3 dB at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, and the model
-error stayed under 0.1 dB, so the gap costs the match and the gain nothing that the trim does not
-recover.
+``signoff sim signoff/temrix.toml rx`` on the driver change alone, and attempts 2a and 2b through a
+scratch configuration of the same testbench on edited netlists. Attempt 3 is the committed circuit.
+Its figures come from the rx testbench of the clean-clone CI run, whose quadrature_mismatch row runs
+the same eight seeds, and the ``make corners`` record adds seeds 9 to 16 with 33.0 dB at worst. With
+attempt 1 the gain at the chosen code was 26.07, 25.66 and 26.26 dB and S11 -22.7, -21.1 and -21.3 dB
+at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, and the model error stayed under 0.1 dB, so the gap costs
+the match and the gain nothing that the trim does not recover.
 
 The gap has a cost in bandwidth. With dead time between the windows each baseband node sees the source
 for less of the period, its resistance rises and the baseband pole falls, most at the slow corners where
@@ -163,7 +163,8 @@ tt_1v20_27, ss_1v14_m40 and ff_1v26_85 with the window difference read at the sw
 - With ideal clock sources for clk and clkb, symmetric and at 50%, the I windows came out 8 to 10 ps
   narrower than the Q windows. The reset devices sit on the master latch alone and load its nodes. The
   same reset devices added to the slave, consistent with its transparent state, brought that to within
-  0.3 ps at all three corners.
+  0.3 ps at all three corners. With the real clock path they would uncover the splitter's error and
+  leave about +12 ps, so the committed circuit keeps them on the master alone.
 - A second NAND in place of the inverter after the gated input makes the input stage duty-neutral
   (clock_in within 4 ps of 50% at every corner). With the pass-gate splitter resized in over 40
   combinations, with and without the slave's reset devices, the difference still moved by 5 to 20 ps

@@ -253,12 +253,9 @@ tt_1v20_27 (5.34 mW, lo testbench), 0.80 mW more than the first cut.
 | image rejection of an ideal four-phase mixer driven by the same gates (dB) | 45.9 | 54.6 | 39.9 |
 
 The figures come from the rx testbench of the clean-clone CI run in the table above, which measures
-the gate windows on the receiver's own transient, on the schematic of every cell but the tia.
-
-The windows sum is read above the switch threshold on the receiver's own gates. The I-minus-Q window
-difference misses the design target of 1 ps at tt_1v20_27 and ff_1v26_85, and the item stands in
-`signoff/pending`.
-`doc/failure_quadrature_mismatch.rst` gives the forms of input stage and splitter that were simulated
+the gate windows on the receiver's own transient, on the schematic of every cell but the tia. The
+I-minus-Q window difference misses the design target of 1 ps at tt_1v20_27 and ff_1v26_85, and the
+item stands in `signoff/pending`. `doc/failure_quadrature_mismatch.rst` gives the forms of input stage and splitter that were simulated
 in its place. Under mismatch the LO path carried the whole spread of the first cut, and the mixer and
 the tias almost none (`make attribution`, the table in the same note). The `make corners` record holds
 16 samples of the rx testbench at tt_1v20_27, each beside the lo testbench's figure of the same seed.
@@ -266,13 +263,13 @@ The worst is seed 8 with 33.0 dB (I/Q amplitude error -0.30 dB, phase error -1.6
 24.3 dB for the same seed in the first cut, and the row's eight samples in CI give 33.0 dB at worst.
 
 The image rejection depends on the duty cycle of lo2x, because the I windows last the divider clock's
-high time. The quadrature row's 25 dB holds for lo2x duty cycles from 45% to 52% at tt_1v20_27 (rx testbench,
-`make corners` record), and the clock source must stay within that range.
+high time. The quadrature row's 25 dB holds for lo2x duty cycles from 45% to 52% at tt_1v20_27 (rx
+testbench, `make corners` record), and the clock source must stay within that range.
 
 | lo2x duty (%) | 45 | 48 | 50 | 52 | 55 |
 |---|---|---|---|---|---|
 | image rejection (dB) | 25.1 | 34.3 | 50.0 | 30.8 | 23.8 |
-| conversion gain at code 4 (dB) | 26.07 | 26.14 | 26.15 | 26.17 | 26.17 |
+| conversion gain at code 4 (dB) | 26.07 | 26.14 | 26.15 | 26.17 | 26.16 |
 
 ## Trim
 
