@@ -101,9 +101,8 @@ ss_1v14_m40 and at ss, 1.14 V, 85 C, where the gate windows through an ideal mix
 specification's 8 MHz, against 8.6 MHz in the first cut. The gap between the windows raises the
 resistance that each baseband node sees and lowers the baseband pole, and the slow corner's slower
 gate edges widen the gap most. This crossing is not one of the locked corners, so no row fails, and
-the figure stands in `signoff/pending`. The blocker testbench at that crossing was still running when
-the record was committed, so the record ends before it; its last result, 0.11 dB at 8338fc5, is from
-the first cut.
+the figure stands in `signoff/pending`. With the -15 dBm blocker at that crossing the gain drops by
+0.14 dB (0.24 dB against the source EMF).
 
 The `make wake` record (revision fc7899c), the five `make trim` records (cb034ef, 90ee610, b4afb7a
 and 0d8b9c5) and the `make model` record (0d8b9c5) were made before the LO path changed at 2dbbd56, on
