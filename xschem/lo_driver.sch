@@ -80,7 +80,7 @@ C {lab_pin.sym} 1640 -60 0 0 {name=l32 sig_type=std_logic lab=stage2}
 N 1680 -90 1680 -120 {lab=vdd_gated}
 C {lab_pin.sym} 1680 -120 2 0 {name=l33 sig_type=std_logic lab=vdd_gated}
 C {lab_pin.sym} 1680 -60 2 0 {name=l34 sig_type=std_logic lab=vdd_gated}
-T {p twice n for equal edges} 1620 20 0 0 0.2 0.2 {}
+T {sets the falling gate edge} 1620 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -60 0 0 {name=MN3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2080 -90 2080 -120 {lab=stage3}
 C {lab_pin.sym} 2080 -120 2 0 {name=l35 sig_type=std_logic lab=stage3}
@@ -89,7 +89,7 @@ N 2080 -30 2080 0 {lab=vss}
 C {lab_pin.sym} 2080 0 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -60 2 0 {name=l38 sig_type=std_logic lab=vss}
 T {weak pull-down delays the rising gate edge,} 2020 20 0 0 0.2 0.2 {}
-T {so adjacent windows never overlap} 2020 45 0 0 0.2 0.2 {}
+T {so adjacent windows leave a gap} 2020 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -60 0 0 {name=MP4 l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2480 -30 2480 0 {lab=out}
 C {lab_pin.sym} 2480 0 2 0 {name=l39 sig_type=std_logic lab=out}
