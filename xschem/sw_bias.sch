@@ -33,33 +33,73 @@ C {lab_pin.sym} 480 -340 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -400 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {drives the header gate} 420 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -400 0 0 {name=MH l=0.45u w=200u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 880 -370 880 -340 {lab=divider_top}
-C {lab_pin.sym} 880 -340 2 0 {name=l9 sig_type=std_logic lab=divider_top}
+N 880 -370 880 -340 {lab=vdd_bias}
+C {lab_pin.sym} 880 -340 2 0 {name=l9 sig_type=std_logic lab=vdd_bias}
 C {lab_pin.sym} 840 -400 0 0 {name=l10 sig_type=std_logic lab=en_b}
 N 880 -430 880 -460 {lab=vdda}
 C {lab_pin.sym} 880 -460 2 0 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 880 -400 2 0 {name=l12 sig_type=std_logic lab=vdda}
 T {under 20 mV drop at ss_1v14_m40} 820 -320 0 0 0.2 0.2 {}
-T {gate bias divider} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 60 -60 0 0 {name=R1 w=1u l=9.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 60 -90 60 -120 {lab=divider_top}
-C {lab_pin.sym} 60 -120 2 0 {name=l13 sig_type=std_logic lab=divider_top}
-N 60 -30 60 0 {lab=vgb}
-C {lab_pin.sym} 60 0 2 0 {name=l14 sig_type=std_logic lab=vgb}
-T {2.5 kohm with the header, vgb near 0.7 vdda} 20 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 -60 0 0 {name=R2 w=1u l=21.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 460 -90 460 -120 {lab=vgb}
-C {lab_pin.sym} 460 -120 2 0 {name=l15 sig_type=std_logic lab=vgb}
-N 460 -30 460 0 {lab=vss}
-C {lab_pin.sym} 460 0 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {5.6 kohm, 150 uA settles vgb in 60 ns} 420 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 -60 0 0 {name=CV model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
-N 860 -90 860 -120 {lab=vgb}
-C {lab_pin.sym} 860 -120 2 0 {name=l17 sig_type=std_logic lab=vgb}
-N 860 -30 860 0 {lab=vss}
-C {lab_pin.sym} 860 0 2 0 {name=l18 sig_type=std_logic lab=vss}
-T {0.5 pF, quiets vgb} 820 20 0 0 0.2 0.2 {}
-T {gate coupling} 0 190 0 0 0.3 0.3 {}
+T {gatT {gate bias, a replica of the mixer switch} 0 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -20 0 0 {name=MPD l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 80 -50 80 -80 {lab=vdd_bias}
+C {lab_pin.sym} 80 -80 2 0 {name=lMPDt sig_type=std_logic lab=vdd_bias}
+N 80 10 80 40 {lab=cm}
+C {lab_pin.sym} 80 40 2 0 {name=lMPDb sig_type=std_logic lab=cm}
+C {lab_pin.sym} 40 -20 0 0 {name=lMPDg sig_type=std_logic lab=cm}
+C {lab_pin.sym} 80 -20 2 0 {name=lMPDk sig_type=std_logic lab=vdda}
+T {diode inverter as in the tia, L 0.5, trip point at the baseband common mode} 20 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -20 0 0 {name=MND l=0.5u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 480 -50 480 -80 {lab=cm}
+C {lab_pin.sym} 480 -80 2 0 {name=lMNDt sig_type=std_logic lab=cm}
+N 480 10 480 40 {lab=vss}
+C {lab_pin.sym} 480 40 2 0 {name=lMNDb sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 -20 0 0 {name=lMNDg sig_type=std_logic lab=cm}
+C {lab_pin.sym} 480 -20 2 0 {name=lMNDk sig_type=std_logic lab=vss}
+T {n/p above the tia ratio, it also sinks the replica current} 420 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 860 -20 0 0 {name=RF w=1u l=18u model=rppd body=vss b=0 m=1 spiceprefix=X}
+N 860 -50 860 -80 {lab=vdd_bias}
+C {lab_pin.sym} 860 -80 2 0 {name=lRFt sig_type=std_logic lab=vdd_bias}
+N 860 10 860 40 {lab=vr}
+C {lab_pin.sym} 860 40 2 0 {name=lRFb sig_type=std_logic lab=vr}
+T {4.7 kohm feed, 60 uA at tt, more with headroom at ff} 820 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 -20 0 0 {name=RS w=1u l=3u model=rppd body=vss b=0 m=1 spiceprefix=X}
+N 1260 -50 1260 -80 {lab=vr}
+C {lab_pin.sym} 1260 -80 2 0 {name=lRSt sig_type=std_logic lab=vr}
+N 1260 10 1260 40 {lab=vgb}
+C {lab_pin.sym} 1260 40 2 0 {name=lRSb sig_type=std_logic lab=vgb}
+T {the step below the replica gate, grows with headroom} 1220 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -20 0 0 {name=MR1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1680 -50 1680 -80 {lab=vgb}
+C {lab_pin.sym} 1680 -80 2 0 {name=lMR1t sig_type=std_logic lab=vgb}
+N 1680 10 1680 40 {lab=cm}
+C {lab_pin.sym} 1680 40 2 0 {name=lMR1b sig_type=std_logic lab=cm}
+C {lab_pin.sym} 1640 -20 0 0 {name=lMR1g sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1680 -20 2 0 {name=lMR1k sig_type=std_logic lab=vss}
+T {one mixer switch, source at the baseband common mode} 1620 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -20 0 0 {name=MR2 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2080 -50 2080 -80 {lab=vgb}
+C {lab_pin.sym} 2080 -80 2 0 {name=lMR2t sig_type=std_logic lab=vgb}
+N 2080 10 2080 40 {lab=cm}
+C {lab_pin.sym} 2080 40 2 0 {name=lMR2b sig_type=std_logic lab=cm}
+C {lab_pin.sym} 2040 -20 0 0 {name=lMR2g sig_type=std_logic lab=vr}
+C {lab_pin.sym} 2080 -20 2 0 {name=lMR2k sig_type=std_logic lab=vss}
+T {a second instance halves its mismatch} 2020 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 -20 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2480 -50 2480 -80 {lab=vgb}
+C {lab_pin.sym} 2480 -80 2 0 {name=lMOFFt sig_type=std_logic lab=vgb}
+N 2480 10 2480 40 {lab=vss}
+C {lab_pin.sym} 2480 40 2 0 {name=lMOFFb sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 -20 0 0 {name=lMOFFg sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2480 -20 2 0 {name=lMOFFk sig_type=std_logic lab=vss}
+T {grounds vgb while en is low} 2420 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 -20 0 0 {name=CV model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+N 2860 -50 2860 -80 {lab=vgb}
+C {lab_pin.sym} 2860 -80 2 0 {name=lCVt sig_type=std_logic lab=vgb}
+N 2860 10 2860 40 {lab=vss}
+C {lab_pin.sym} 2860 40 2 0 {name=lCVb sig_type=std_logic lab=vss}
+T {0.5 pF, quiets vgb} 2820 60 0 0 0.2 0.2 {}
+ling} 0 190 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 60 280 0 0 {name=CC0 model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
 N 60 250 60 220 {lab=g0}
 C {lab_pin.sym} 60 220 2 0 {name=l19 sig_type=std_logic lab=g0}
