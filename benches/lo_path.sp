@@ -1,20 +1,23 @@
 temrix lo path from lo2x to the mixer switch gates
 
-.param vdd=1.2 flo2x=1.736e9 enable=1 lo2x_duty=0.5
+.param vdd=1.2 flo2x=1.736e9 lo2x_duty=0.5
+* vgb must settle within 100 ns of en, and the last 16 lo periods are sampled after that
+.param t_stop=120n
+.param with_tia=1 v_bb=0.5
 
 .csparam supply={vdd}
 .csparam lo_period={2/flo2x}
+.csparam t_end={t_stop}
 
 
 * supplies
 vddlo vddlo 0 {vdd}
 vdda vdda 0 {vdd}
-vbb bb 0 0.55
 
 * 2xlo through 50 ohm with 50 ps edges, en rising at 1 ns
 vlo lo_source 0 pulse(0 {vdd} 0 50p 50p {lo2x_duty/flo2x-50p} {1/flo2x})
 rlo lo_source lo2x 50
-ven en 0 pulse(0 {enable*vdd} 1n 100p 100p 1 2)
+ven en 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 
 xdiv vddlo 0 en lo2x i ib q qb lo_div2
 xphase vddlo 0 en i ib q qb p0 p1 p2 p3 lo_phase
@@ -24,7 +27,8 @@ xdrv2 vddlo 0 en p2 d2 lo_driver
 xdrv3 vddlo 0 en p3 d3 lo_driver
 xbias vdda 0 en d0 d1 d2 d3 g0 g1 g2 g3 sw_bias
 
-* mixer switch pairs with drain and source at the baseband level
+* mixer switch pairs with drain and source at the baseband common mode
+vbb bb 0 {v_bb}
 xsw0a bb g0 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xsw0b bb g0 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xsw1a bb g1 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
@@ -34,27 +38,35 @@ xsw2b bb g2 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xsw3a bb g3 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 xsw3b bb g3 bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
 
-* a lone switch for its threshold
-vgt gt 0 1.5
-vst st 0 0.56
-xswt st gt bb 0 sg13_lv_nmos w=100u l=0.13u ng=20
+* a lone switch for its threshold, source at the common mode and drain 10 mV above
+vgate gate 0 1.5
+vsource source 0 {v_bb}
+vdrain drain 0 {v_bb+0.01}
+xswt drain gate source 0 sg13_lv_nmos w=100u l=0.13u ng=20
+
+* one closed-loop tia at code 4 sets the common mode from its operating point. It is removed before the
+* transient, which it would lengthen by a quarter, and it stays last so that the mismatch draws above it
+* do not move.
+.if (with_tia == 1)
+xtia vdda 0 vdda 0 0 vdda inp inn outp outn outp outn tia
+.endif
 
 .control
-* switch threshold, extrapolated from two points of the triode conductance
-dc vgt 1.25 1.5 0.25
-let g_switch = -i(vst)/0.01
-let vt_switch = 1.5 - 0.25*g_switch[1]/(g_switch[1] - g_switch[0])
-print vt_switch
+* baseband common mode
+op
+let bb_cm_v = (v(inp) + v(inn))/2
+print bb_cm_v
+alterparam v_bb = $&bb_cm_v
+alterparam with_tia = 0
+reset
 
 save v(en) v(i) v(q) v(p0) v(p1) v(p2) v(p3) v(g0) v(g1) v(g2) v(g3)
-save v(xbias.vgb) v(xdiv.vdd_gated) v(xdiv.run) i(vddlo) i(vdda)
+save v(xbias.vgb) v(xdiv.vdd_gated) v(xdiv.run) i(vddlo) i(vdda) v(gate) i(vdrain)
 
-* en high, 150 ns lets vgb and the coupled gates settle
-tran 2p 150n 0 4p
-let t_end = 150n
+* en high
+tran 2p $&t_end 0 4p
 let t_start = t_end - 16*lo_period
 let half = supply/2
-let on_level = 1.15
 
 * wake order
 meas tran m_en when v(en)=$&half rise=1
@@ -84,31 +96,10 @@ foreach k 0 1 2 3
   let g{$k}_rise_ps = (m_r80 - m_r20)*1e12
   let g{$k}_fall_ps = (m_f20 - m_f80)*1e12
 end
-
-* conduction windows above 1.15 V
-foreach k 0 1 2 3
-  meas tran m_up{$k} when v(g$k)=$&on_level rise=1 td=$&t_start
-  let m_next = m_up{$k}
-  meas tran m_down{$k} when v(g$k)=$&on_level fall=1 td=$&m_next
-  let g{$k}_on_ps = (m_down{$k} - m_up{$k})*1e12
-end
-let on_sum_ps = g0_on_ps + g1_on_ps + g2_on_ps + g3_on_ps
+let v_on = (g0_high_v + g1_high_v + g2_high_v + g3_high_v)/4
 let lo_period_ps = lo_period*1e12
 
-* overlap at each phase boundary, negative for a gap
-let m_next = m_down0 - 100p
-meas tran m_next1 when v(g1)=$&on_level rise=1 td=$&m_next
-let m_next = m_down1 - 100p
-meas tran m_next2 when v(g2)=$&on_level rise=1 td=$&m_next
-let m_next = m_down2 - 100p
-meas tran m_next3 when v(g3)=$&on_level rise=1 td=$&m_next
-let m_next = m_down3 - 100p
-meas tran m_next0 when v(g0)=$&on_level rise=1 td=$&m_next
-let g01_overlap_ps = (m_down0 - m_next1)*1e12
-let g12_overlap_ps = (m_down1 - m_next2)*1e12
-let g23_overlap_ps = (m_down2 - m_next3)*1e12
-let g30_overlap_ps = (m_down3 - m_next0)*1e12
-
+* phase generator overlap at half supply, negative for a gap
 foreach k 0 1 2 3
   meas tran m_pup{$k} when v(p$k)=$&half rise=1 td=$&t_start
   let m_next = m_pup{$k} + 100p
@@ -137,7 +128,7 @@ let i_period_ps = (m_i2 - m_i1)*1e12
 let iq_skew_rise_ps = (m_q1 - m_i1 - lo_period/4)*1e12
 let iq_skew_fall_ps = (m_qf - m_if - lo_period/4)*1e12
 
-* supply current with en high
+* supply current
 meas tran m_ilo avg i(vddlo) from=$&t_start to=$&t_end
 meas tran m_ia avg i(vdda) from=$&t_start to=$&t_end
 let ivddlo_ma = -m_ilo*1e3
@@ -147,12 +138,10 @@ let power_mw = -(m_ilo + m_ia)*supply*1e3
 echo
 echo figures with en high
 print div_supply_ns reset_release_ns vgb_v vgb_peak_v vgb_settle_ns
-print g0_high_v g1_high_v g2_high_v g3_high_v g0_low_v g1_low_v g2_low_v g3_low_v
+print g0_high_v g1_high_v g2_high_v g3_high_v g0_low_v g1_low_v g2_low_v g3_low_v v_on
 print g0_rise_ps g1_rise_ps g2_rise_ps g3_rise_ps g0_fall_ps g1_fall_ps g2_fall_ps g3_fall_ps
-print g0_on_ps g1_on_ps g2_on_ps g3_on_ps on_sum_ps lo_period_ps
-print g01_overlap_ps g12_overlap_ps g23_overlap_ps g30_overlap_ps
 print p01_overlap_ps p12_overlap_ps p23_overlap_ps p30_overlap_ps
-print i_period_ps iq_skew_rise_ps iq_skew_fall_ps
+print i_period_ps iq_skew_rise_ps iq_skew_fall_ps lo_period_ps
 print ivddlo_ma ivdda_ua power_mw
 
 * the gates of the sampled periods for the post script
@@ -160,21 +149,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata lo_gates.txt v(g0) v(g1) v(g2) v(g3)
 
-* en low with the lo running, mean over 40 lo periods
-alterparam enable=0
-reset
-let pd_stop = 2n + 40*lo_period
-tran 2p $&pd_stop 0 4p
-let pd_start = 2n
-let pd_end = pd_start + 40*lo_period
-meas tran m_pdlo avg i(vddlo) from=$&pd_start to=$&pd_end
-meas tran m_pda avg i(vdda) from=$&pd_start to=$&pd_end
-let ipd_vddlo_ua = -m_pdlo*1e6
-let ipd_vdda_ua = -m_pda*1e6
-let ipd_ua = ipd_vddlo_ua + ipd_vdda_ua
-
-echo
-echo figures with en low
-print ipd_vddlo_ua ipd_vdda_ua ipd_ua
+* switch threshold, extrapolated from the triode conductance at the on level and 0.25 V below it
+let v_lower = v_on - 0.25
+dc vgate $&v_lower $&v_on 0.25
+let g_switch = -i(vdrain)/0.01
+let v_gate = v(gate)
+let vt_switch = v_gate[1] - (v_gate[1] - v_gate[0])*g_switch[1]/(g_switch[1] - g_switch[0])
+print vt_switch
 .endc
 .end

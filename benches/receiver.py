@@ -100,15 +100,17 @@ def measure_window(t, wave, f_lo, start, offsets, emf, extra_rf=(), extra_bb=())
 
 
 def gate_windows(t, wave, f_lo, v_t):
-    """The switch gates' windows above the switch threshold over the measured window, and the image
-    rejection that their first harmonics give an ideal four-phase mixer."""
+    """The switch gates' windows above the switch threshold over the measured window, the gaps between
+    them, and the image rejection that their first harmonics give an ideal four-phase mixer."""
     gates = [wave[name] for name in GATES]
     span = (SETTLE, SETTLE + WINDOW)
     starts, widths = windows.conduction_windows(t, gates, v_t, 1 / f_lo, span)
     harmonics = windows.first_harmonics(t, gates, v_t, 1 / f_lo, span)
+    gaps, smallest = windows.boundary_gaps(t, gates, v_t, 1 / f_lo, span)
     return {"starts": starts, "widths": widths,
             "iq_window_ps": windows.iq_width_difference(widths) / f_lo * 1e12,
-            "lo_irr_db": windows.ideal_mixer_image_rejection_db(harmonics)}
+            "lo_irr_db": windows.ideal_mixer_image_rejection_db(harmonics),
+            "gaps_ps": [gap / f_lo * 1e12 for gap in gaps], "gap_min_ps": smallest / f_lo * 1e12}
 
 
 def receive(f_lo, code, name, v_t=None):

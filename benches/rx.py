@@ -31,6 +31,8 @@ def main():
             "iq_phase_deg": result["iq_phase_deg"],
             "iq_window_ps": result["gates"]["iq_window_ps"],
             "lo_irr_db": result["gates"]["lo_irr_db"],
+            **{f"gap{k}{(k + 1) % 4}_ps": gap for k, gap in enumerate(result["gates"]["gaps_ps"])},
+            "gap_min_ps": result["gates"]["gap_min_ps"],
             "power_mw": result["power_mw"],
             "offset_mv": result["offset_mv"],
             "gm_ms": found["tia"]["gm"] * 1e3,

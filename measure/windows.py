@@ -60,6 +60,43 @@ def conduction_windows(t, gates, level, t_lo, span):
     return starts, [width for _, width in found]
 
 
+def boundary_gaps(t, gates, level, t_lo, span):
+    """Gap from each phase's falling crossing of level to the next phase's rising one, as fractions of the
+    period, for the boundaries 0-1, 1-2, 2-3 and 3-0, and the smallest of the four.
+
+    Each whole window of phase k in the span is paired with the rising edge of phase k+1 nearest its fall,
+    so an overlap gives a negative gap. A fall whose half period either side leaves the record is skipped.
+    """
+    conduction_windows(t, gates, level, t_lo, span)
+    start, stop = span
+    edges = []
+    for phase, gate in enumerate(gates):
+        times, v = waveform(t, gate, f"gate {phase}")
+        edges.append(crossings(times, v, level))
+    first, last = times[0], times[-1]
+
+    gaps = []
+    for phase in range(PHASES):
+        rising, falling = edges[phase]
+        next_rising = edges[(phase + 1) % PHASES][0]
+        found = []
+        for edge in rising[(rising >= start) & (rising < stop)]:
+            later = falling[falling > edge]
+            if not later.size or later[0] > stop:
+                continue
+            fall = later[0]
+            if fall - t_lo / 2 < first or fall + t_lo / 2 > last:
+                continue
+            nearest = next_rising[np.argmin(np.abs(next_rising - fall))] if next_rising.size else math.inf
+            if abs(nearest - fall) >= t_lo / 2:
+                raise ValueError(f"phase {(phase + 1) % PHASES} has no rising edge within half a period of phase {phase}'s fall at {fall:.4g} s")
+            found.append((nearest - fall) / t_lo)
+        if len(found) < MIN_WINDOWS:
+            raise ValueError(f"only {len(found)} whole windows of phase {phase} with a following edge between {start:.4g} and {stop:.4g} s")
+        gaps.append(float(np.mean(found)))
+    return gaps, min(gaps)
+
+
 def iq_width_difference(widths):
     """Mean I window (phases 0 and 2) less mean Q window (phases 1 and 3), as a fraction of the period."""
     if len(widths) != PHASES:

@@ -59,6 +59,47 @@ def test_missing_or_garbled_gates_fail():
         windows.first_harmonics(t, [waves[0], broken, waves[2], waves[3]], 1.1, T_LO, span())
 
 
+def test_gaps_of_known_gates():
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.24, 0.235, 0.22, 0.245])
+    gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
+    assert gaps == pytest.approx([0.01, 0.015, 0.03, 0.005], abs=2e-4)
+    assert smallest == pytest.approx(0.005, abs=2e-4)
+
+
+def test_smallest_gap_at_either_end():
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.245, 0.24, 0.235, 0.22])
+    gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
+    assert gaps == pytest.approx([0.005, 0.01, 0.015, 0.03], abs=2e-4)
+    assert smallest == pytest.approx(0.005, abs=2e-4)
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.22, 0.235, 0.24, 0.245])
+    gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
+    assert gaps == pytest.approx([0.03, 0.015, 0.01, 0.005], abs=2e-4)
+    assert smallest == pytest.approx(0.005, abs=2e-4)
+
+
+def test_overlap_is_a_negative_gap():
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.24, 0.26, 0.24, 0.24])
+    gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
+    assert gaps == pytest.approx([0.01, -0.01, 0.01, 0.01], abs=2e-4)
+    assert smallest == pytest.approx(-0.01, abs=2e-4)
+
+
+def test_gaps_of_missing_or_garbled_gates_fail():
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.24] * 4)
+    broken = waves[2].copy()
+    broken[500] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        windows.boundary_gaps(t, [waves[0], waves[1], broken, waves[3]], 1.1, T_LO, span())
+    with pytest.raises(ValueError, match="points"):
+        windows.boundary_gaps(t, [waves[0], waves[1][:-1], waves[2], waves[3]], 1.1, T_LO, span())
+    with pytest.raises(ValueError, match="whole windows"):
+        windows.boundary_gaps(t, waves, 1.1, T_LO, (2 * T_LO, 3.5 * T_LO))
+    with pytest.raises(ValueError, match="phase 1"):
+        windows.boundary_gaps(t, [waves[0], waves[2], waves[1], waves[3]], 1.1, T_LO, span())
+    with pytest.raises(ValueError):
+        windows.boundary_gaps(t, waves[:3], 1.1, T_LO, span())
+
+
 def test_equal_windows_reject_the_image():
     t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.25] * 4)
     harmonics = windows.first_harmonics(t, waves, 1.1, T_LO, span())
@@ -103,5 +144,29 @@ def test_lo_testbench_figures_of_known_gates():
     assert figures["window_sum"] == pytest.approx(0.98, abs=5e-4)
     assert figures["iq_window_ps"] == pytest.approx(0.01 * T_LO * 1e12, abs=0.5)
     assert figures["start2"] == pytest.approx(0.5, abs=5e-4)
+    assert figures["gap12_ps"] == pytest.approx(0.01 * T_LO * 1e12, abs=0.5)
+    assert figures["gap01_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figures["gap_min_ps"] == pytest.approx(0.0, abs=0.5)
     with pytest.raises(ValueError):
         lo_post.gate_figures(t, waves[:3], T_LO, 1.1)
+
+
+def write_lo_run(folder, settle_ns):
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.24, 0.23, 0.235, 0.245], periods=20)
+    rows = ["time v(g0) v(g1) v(g2) v(g3)"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *waves)]
+    (folder / "lo_gates.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text(f"m_en                =  1.050000e-09\nvgb_settle_ns = {settle_ns}\n"
+                                    f"lo_period_ps = {T_LO * 1e12}\ni_period_ps = {T_LO * 1e12}\nvt_switch = 1.1\n")
+
+
+def test_lo_testbench_samples_after_vgb_settles(tmp_path, monkeypatch, capsys):
+    from benches import lo_post, simulate
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_lo_run(tmp_path, 2.0)
+    lo_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gap12_ps"]) == pytest.approx(0.02 * T_LO * 1e12, abs=0.5)
+    assert float(printed["gap_min_ps"]) == pytest.approx(0.005 * T_LO * 1e12, abs=0.5)
+    write_lo_run(tmp_path, 5.0)
+    with pytest.raises(simulate.SimulationFailed, match="vgb settles"):
+        lo_post.main()
