@@ -14,7 +14,7 @@ from pathlib import Path
 import matplotlib
 import matplotlib.pyplot as plt
 
-from benches import receiver, records, wake_post
+from benches import receiver, records, stress, wake_post
 from measure import rf, tones, waves
 from model import board as boards
 from model import receiver as model
@@ -246,7 +246,10 @@ def recovery_record(path, corners):
         if match := RUN_HEADING.match(line.strip()):
             current = runs.setdefault(match["where"], {})
         elif current is not None and (figure := records.PRINTED.match(line.strip())):
-            current[figure["name"]] = float(figure["value"])
+            try:
+                current[figure["name"]] = float(figure["value"])
+            except ValueError:
+                raise InputError(f"{path}: garbled figure {line.strip()!r}") from None
     found = {}
     for corner in corners:
         if corner not in runs:
@@ -274,6 +277,79 @@ def population_record(path):
         if window not in shares:
             raise InputError(f"{path}: no population share for {window[0]} to {window[1]} dB")
     return {"size": size, "seed": seed, "shares": shares, **header}
+
+
+STRESS_CORNERS = ("ss_1v14_m40", "ff_1v26_85")
+STRESS_HEADING = re.compile(r"^stress at (?P<where>\S+), the run's own output:$")
+STRESS_FIGURE = re.compile(rf"^(?P<name>\w+) = (?P<value>{records.NUMBER})$")
+PEAK = re.compile(rf"^(?P<group>[^,:]+)(?P<settled>, settled)?: (?P<quantity>\w+) (?P<value>{records.NUMBER}) V at "
+                  rf"(?P<device>\S+), {records.NUMBER} ns, (?:within|OVER) the (?P<rating>{records.NUMBER}) V rating "
+                  rf"by {records.NUMBER} V$")
+VOLTAGES = {"vgs": "gate-to-source", "vgd": "gate-to-drain", "vgb": "gate-to-bulk", "vds": "drain-to-source"}
+
+
+def stress_run(lines, where, path):
+    """Largest voltages of one stress run by group and voltage, over the whole run and settled."""
+    labels = {label: group for group, label in stress.GROUPS.items()}
+    values, peaks = {}, {}
+    for line in lines:
+        if figure := STRESS_FIGURE.match(line):
+            values[figure["name"]] = float(figure["value"])
+        elif (peak := PEAK.match(line)) and peak["group"] in labels and peak["quantity"] in VOLTAGES:
+            name = f"{labels[peak['group']]}_{peak['quantity']}{'_settled' if peak['settled'] else ''}"
+            if name in peaks:
+                raise InputError(f"{path}: the stress run at {where} prints the device line of {name} twice")
+            peaks[name] = peak
+        else:
+            raise InputError(f"{path}: garbled line in the stress run at {where}: {line!r}")
+
+    found = {}
+    for group in stress.GROUPS:
+        for quantity in VOLTAGES:
+            for tag in ("", "_settled"):
+                name = f"{group}_{quantity}{tag}"
+                if f"{name}_max_v" not in values or name not in peaks:
+                    raise InputError(f"{path}: the stress run at {where} lacks {name}_max_v or its device line")
+                value, peak = values[f"{name}_max_v"], peaks[name]
+                if float(peak["rating"]) != stress.RATING_V:
+                    raise InputError(f"{path}: the stress run at {where} rates {name} at {peak['rating']} V, "
+                                     f"not {stress.RATING_V} V")
+                if abs(float(peak["value"]) - value) > 6e-4:
+                    raise InputError(f"{path}: the stress run at {where} prints {name} as {value} and {peak['value']}")
+                found[name] = {"value": value, "device": peak["device"]}
+    return found
+
+
+def stress_record(path):
+    """Largest voltage of each device group and kind over the stress runs in the corners record, with its
+    corner, device and whether it occurs before the settling time."""
+    text = read_text(path, "corners record")
+    header = record_header(text, path)
+    blocks, current = {}, None
+    for line in text.splitlines():
+        if match := STRESS_HEADING.match(line.strip()):
+            if match["where"] in blocks:
+                raise InputError(f"{path}: the stress run at {match['where']} is printed twice")
+            current = blocks[match["where"]] = []
+        elif current is not None and line.strip():
+            current.append(line.strip())
+        elif current:
+            current = None
+    missing = [corner for corner in STRESS_CORNERS if corner not in blocks]
+    if missing:
+        raise InputError(f"{path}: no stress run at {', '.join(missing)}")
+    runs = {corner: stress_run(blocks[corner], corner, path) for corner in STRESS_CORNERS}
+
+    rows = []
+    for group in stress.GROUPS:
+        for quantity in VOLTAGES:
+            name = f"{group}_{quantity}"
+            corner = max(sorted(runs), key=lambda where: runs[where][name]["value"])
+            worst, settled = runs[corner][name], runs[corner][f"{name}_settled"]
+            rows.append({"group": group, "quantity": quantity, "corner": corner, "value": worst["value"],
+                         "device": worst["device"], "early": worst["value"] > settled["value"],
+                         "settled": max(run[f"{name}_settled"]["value"] for run in runs.values())})
+    return {"rows": rows, "corners": list(STRESS_CORNERS), **header}
 
 
 # sign-off runs
@@ -793,6 +869,37 @@ def document(inputs, plots):
         f"Double-sideband noise figure estimate against trim code, from the model record {inputs['model_path']}",
         f"(written by {noise['command']} at {noise['revision']}, {noise['views']})."]))
 
+    lines += heading("Device voltages", "-")
+    voltages = inputs["stress"]
+    lines += paragraph(
+        "The gate-to-source, gate-to-drain, gate-to-bulk and drain-to-source voltages of every thin-oxide device",
+        f"are held to {stress.RATING_V:g} V, the gate-to-source rating of NMOS and PMOS at 125 C (SG13G2 Process",
+        "Specification, Sections 2.1 and 2.2). The gate-to-drain and gate-to-bulk voltages stress the same oxide,",
+        "and the kit gives no operating limit for drain-to-source.")
+    lines += paragraph(
+        f"The table gives the largest of each voltage over the stress runs at {listed(voltages['corners'])} in",
+        f"records/corners.txt (written by {voltages['command']} at {voltages['revision']}, {voltages['views']}).",
+        f"Each run receives a {receiver.TONE_DBM:g} dBm tone {receiver.F_TONE / 1e6:g} MHz above an",
+        f"{stress.F_LO / 1e6:g} MHz LO, at the code chosen by the model, with a {stress.BLOCKER_DBM:g} dBm blocker",
+        f"50 MHz above the tone from the start. The blocker moves 50 MHz below the tone {stress.SEGMENT * 1e9:g} ns",
+        f"after the settling time of {receiver.SETTLE * 1e9:g} ns.",
+        "The first LO periods after the operating point lift the switch gates above their settled swing, so the",
+        "table tells whether each value occurs in those periods (before the settling time) or with the receiver",
+        "settled.")
+    lines += table(["Devices", "Voltage", "Largest (V)", "Corner", "Device", "Occurs"], [
+        [stress.GROUPS[row["group"]], VOLTAGES[row["quantity"]], f"{row['value']:.3f}", row["corner"], row["device"],
+         "first LO periods" if row["early"] else "settled"] for row in voltages["rows"]],
+        widths=[25, 15, 10, 15, 20, 15])
+    over = [row for row in voltages["rows"] if row["value"] > stress.RATING_V]
+    sentences = [] if over else ["Every value is within the rating."]
+    for row in over:
+        sentences.append(f"The {VOLTAGES[row['quantity']]} voltage of the {stress.GROUPS[row['group']]} exceeds the "
+                         f"rating by {row['value'] - stress.RATING_V:.3f} V at {row['corner']} ({row['device']}), "
+                         f"{'in the first LO periods' if row['early'] else 'with the receiver settled'}.")
+        if row["early"]:
+            sentences.append(f"Once settled it reaches at most {row['settled']:.3f} V.")
+    lines += paragraph(*sentences)
+
     lines += heading("Trim at production test", "-")
     lines += paragraph(
         "The trim code is chosen once, at 1.2 V and 27 C, and the part keeps it over supply and temperature.",
@@ -865,6 +972,7 @@ def gather(signoff, tia_signoff, records_folder, model_path):
         "population": population_record(model_path),
         "recovery": recovery_record(Path(records_folder) / "wake.txt", corners),
         "duty": duty_record(Path(records_folder) / "corners.txt", quadrature_limit(limits)),
+        "stress": stress_record(Path(records_folder) / "corners.txt"),
     }
     trims = []
     for tag in TRIM_RECORDS:

@@ -191,6 +191,9 @@ def test_recovery_record_missing_or_short_fails(tmp_path):
     path.write_text(wake_text(CORNERS).replace("model_recovery_us", "model_recovery"))
     with pytest.raises(datasheet.InputError, match="lacks model_recovery_us"):
         datasheet.recovery_record(path, CORNERS)
+    path.write_text(wake_text(CORNERS).replace("recovery_us = 0.1\n", "recovery_us = 0.1.2\n"))
+    with pytest.raises(datasheet.InputError, match="garbled figure"):
+        datasheet.recovery_record(path, CORNERS)
     with pytest.raises(datasheet.InputError, match="cannot read"):
         datasheet.recovery_record(tmp_path / "none.txt", CORNERS)
 
@@ -413,6 +416,72 @@ def test_duty_record_missing_fifty_percent_or_garbled_fails(tmp_path):
         datasheet.duty_record(path, 25)
 
 
+# device voltages
+
+STRESS_CASE = datasheet.ROOT / "tests" / "cases" / "stress_corners.txt"
+
+
+def stress_blocks(first):
+    """The stress case with the run at first printed ahead of the other."""
+    text = STRESS_CASE.read_text()
+    ss, ff, end = (text.index(mark) for mark in ("\nstress at ss", "\nstress at ff", "\nThe lo testbench"))
+    blocks = [text[ss:ff], text[ff:end]]
+    return text[:ss] + "".join(blocks if first == "ss_1v14_m40" else blocks[::-1]) + text[end:]
+
+
+@pytest.mark.parametrize("first", ["ss_1v14_m40", "ff_1v26_85"])
+def test_stress_record_worst_by_group_and_corner(tmp_path, first):
+    path = tmp_path / "corners.txt"
+    path.write_text(stress_blocks(first))
+    assert path.read_text().split("stress at ")[1].startswith(first)
+    found = datasheet.stress_record(path)
+    rows = {(row["group"], row["quantity"]): row for row in found["rows"]}
+    assert len(rows) == 16 and (found["command"], found["revision"]) == ("make corners", "1234567")
+    assert rows["mixer", "vgb"] == {"group": "mixer", "quantity": "vgb", "corner": "ff_1v26_85", "value": 1.8305,
+                                    "device": "xdut.xmix.xm1n", "early": True, "settled": 1.6311}
+    assert (rows["lo_path", "vds"]["corner"], rows["lo_path", "vds"]["value"]) == ("ss_1v14_m40", 1.45)
+    assert rows["lo_path", "vds"]["device"] == "xdut.xdiv.xmncskb" and not rows["lo_path", "vds"]["early"]
+    assert (rows["tia_dac", "vgs"]["corner"], rows["tia_dac", "vgs"]["device"]) == ("ss_1v14_m40", "xdut.xtiaq.x97")
+    assert rows["tia_dac", "vgs"]["early"] and rows["tia_dac", "vgs"]["settled"] == pytest.approx(0.76667)
+    assert (rows["tia_dac", "vgd"]["corner"], rows["tia_dac", "vgd"]["value"]) == ("ff_1v26_85", 0.7681)
+    assert rows["tia", "vds"]["value"] == 1.2609
+    assert [key for key, row in rows.items() if row["value"] > 1.65] == [("mixer", "vgb")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("\nstress at ss_1v14_m40, the run's own output:", "\nstress at tt_1v20_27, the run's own output:"), "ss_1v14_m40"),
+    (("lo_path_vds_settled_max_v = 1.45\n", ""), "lo_path_vds_settled"),
+    (("LO path, settled: vds 1.450 V at xdut.xdiv.xmncskb, 187.50 ns, within the 1.65 V rating by 0.200 V\n", ""),
+     "lo_path_vds_settled"),
+    (("tia_vgb_max_v = 1.26\n", "tia_vgb_max_v = 1.2.6\n"), "garbled"),
+    (("LO path: vds 1.450 V at xdut.xdiv.xmncskb, 187.50", "LO path: vds 1.450 V at xdut.xdiv.xmncskb 187.50"), "garbled"),
+    (("LO path: vds 1.450 V", "LO paths: vds 1.450 V"), "garbled"),
+    (("LO path: vds 1.450 V", "LO path: vds 1.540 V"), "prints lo_path_vds"),
+    (("LO path: vds 1.450 V", "tia DAC switches: vds 1.450 V"), "tia_dac_vds twice"),
+    (("LO path: vds 1.450 V at xdut.xdiv.xmncskb, 187.50 ns, within the 1.65 V",
+      "LO path: vds 1.450 V at xdut.xdiv.xmncskb, 187.50 ns, within the 1.8 V"), "rates"),
+])
+def test_stress_record_missing_or_garbled_fails(tmp_path, change, message):
+    path = tmp_path / "corners.txt"
+    text = STRESS_CASE.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(datasheet.InputError, match=message):
+        datasheet.stress_record(path)
+
+
+def test_stress_record_printed_twice_or_without_header_fails(tmp_path):
+    path = tmp_path / "corners.txt"
+    text = STRESS_CASE.read_text()
+    block = text[text.index("\nstress at ff_1v26_85"):text.index("\nThe lo testbench")]
+    path.write_text(text + block)
+    with pytest.raises(datasheet.InputError, match="twice"):
+        datasheet.stress_record(path)
+    path.write_text(text.partition("\n")[2])
+    with pytest.raises(datasheet.InputError, match="revision"):
+        datasheet.stress_record(path)
+
+
 # whole datasheet
 
 def trim_text(where, shift):
@@ -460,7 +529,8 @@ def project(tmp_path_factory):
         (records / f"trim_{tag}.txt").write_text(trim_text(where, shift))
     (records / "model.txt").write_text(noise_text(corners) + POPULATION_TEXT)
     (records / "wake.txt").write_text(wake_text(corners))
-    (records / "corners.txt").write_text(duty_text({0.45: 22.0, 0.48: 31.0, 0.5: 47.0, 0.52: 33.0, 0.55: 24.0}))
+    duty = duty_text({0.45: 22.0, 0.48: 31.0, 0.5: 47.0, 0.52: 33.0, 0.55: 24.0})
+    (records / "corners.txt").write_text(duty + STRESS_CASE.read_text().partition("\n")[2])
     (base / "doc").mkdir()
     return base
 
@@ -481,6 +551,10 @@ def test_datasheet_from_a_complete_set(project):
     assert "verdict PASS" in text and "Magic's extraction" in text
     assert "duty cycles from 48% to\n52%" in text or "duty cycles from 48% to 52%" in text
     assert "     - 0.120\n" in text and "99.9% hold that window" in text
+    assert "   * - LO path\n     - drain-to-source\n     - 1.450\n     - ss_1v14_m40\n     - xdut.xdiv.xmncskb\n" in text
+    assert "written by make corners at 1234567" in text
+    assert " ".join(text.split()).count("exceeds the rating") == 1
+    assert "gate-to-bulk voltage of the mixer switches exceeds the rating by 0.181 V at ff_1v26_85" in " ".join(text.split())
     plots = sorted((project / "doc").glob("*.png"))
     assert len(plots) == 5
     for plot in plots:
