@@ -288,3 +288,53 @@ the row, bench or record that exercises it.
      - The record writing and its parsing moved to ``benches/population_record.py``. The model keeps
        the fit, the sampling, the trim and the surrogate.
      - no test, the structure itself
+   * - G1
+     - The gap between adjacent windows is set by where the switch threshold sits in the gate swing.
+       With vgb from a resistor divider the threshold sat at 0.46, 0.59 and 0.27 of the swing at
+       tt_1v20_27, ss_1v14_m40 and ff_1v26_85, which gave gaps of 21, 39 and 8 ps and left 7.8 MHz
+       of bandwidth at ss, 1.14 V, 85 C.
+     - serious
+     - vgb comes from a replica of the mixer switch whose source sits at a replica of the tia's
+       common mode, less a step across a resistor in its feed, so the threshold sits near 0.42 to
+       0.46 of the swing at every corner and crossing. bb_cap is 10% lower, which restores the
+       bandwidth at the slow, hot crossing.
+     - ``make crossed`` record, row bandwidth, ``doc/failure_bandwidth_crossing.rst``
+   * - G2
+     - The lo testbench read its windows at a threshold of its own, 37 to 117 mV above the receiver's,
+       and overlap at ff_1v26_85 in mismatch stood in no record.
+     - serious
+     - Both testbenches read the windows at the block run's threshold and print each boundary's gap
+       and the smallest. ``make corners`` runs 16 receiver samples at tt_1v20_27 and at
+       ff_1v26_85.
+     - ``make corners`` record, gap figures of the rx and lo testbenches
+   * - G3
+     - The blocker runs started late in CI, and CI ran past its time budget.
+     - serious
+     - The locked file lists the blocker row first, and the rx, rx915 and blocker transients are
+       trimmed to what their figures need.
+     - CI wall time and bench run times in the README
+   * - G4
+     - ``make crossed`` read each crossing at the model's code for that crossing, which a trimmed part
+       never carries.
+     - minor
+     - Every crossing runs the receiver at the code that its process receives at 1.2 V and 27 C.
+     - ``make crossed`` record
+   * - R1
+     - The README's results came from a CI run that shared its cores with the records, and one
+       blocker run timed out.
+     - minor
+     - Records and CI run one at a time on an otherwise idle machine.
+     - the README's CI run
+   * - R2
+     - The switch gates reached 1.83 V at ff_1v26_85 under the blocker, above the kit's 1.65 V rating
+       between gate and bulk, because vgb followed the supply.
+     - minor
+     - The tracking bias lowers vgb and the gate's high level at ff_1v26_85. The stress run is
+       repeated, and the datasheet states the largest device voltages with their conditions.
+     - ``make corners`` record (stress)
+   * - R3
+     - ``make typ`` also ran the eight mismatch samples of the quadrature_mismatch row and printed
+       nothing for 18 minutes.
+     - minor
+     - ``make typ`` runs the nominal part alone and says beforehand that it takes minutes.
+     - ``make typ`` time in the README
