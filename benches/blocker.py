@@ -4,7 +4,12 @@ from measure import rf
 F_LO = trim.F_TRIM
 TONE_DBM = receiver.TONE_DBM
 BLOCKER_DBM = -15.0
-SEGMENT = receiver.SETTLE + receiver.WINDOW
+# the lone tone's gain is within 0.02 dB of its settled value from 90 ns at ss_1v14_85
+FIRST_SETTLE = 100e-9
+# after each blocker step the gain is within 0.02 dB from 150 ns at ss_1v14_m40 (170 ns at ss_1v14_85)
+SETTLE = 150e-9
+FIRST = FIRST_SETTLE + receiver.WINDOW
+SEGMENT = SETTLE + receiver.WINDOW
 
 
 def main():
@@ -13,15 +18,17 @@ def main():
     above, below = tone + 50e6, tone - 50e6
 
     # tone alone, then the blocker above it, then below it, in one transient
-    tones_at = [(tone, TONE_DBM, 0.0, None), (above, BLOCKER_DBM, SEGMENT, 2 * SEGMENT), (below, BLOCKER_DBM, 2 * SEGMENT, None)]
-    t, wave = receiver.simulate_receiver(F_LO, code, tones_at, 3 * SEGMENT, "blocker")
+    tones_at = [(tone, TONE_DBM, 0.0, None), (above, BLOCKER_DBM, FIRST, FIRST + SEGMENT),
+                (below, BLOCKER_DBM, FIRST + SEGMENT, None)]
+    t, wave = receiver.simulate_receiver(F_LO, code, tones_at, FIRST + 2 * SEGMENT, "blocker")
     emf = receiver.emf_amplitude(TONE_DBM)
 
     gains, responses = {}, {}
-    for name, start, blocker in (("alone", 0.0, None), ("above", SEGMENT, above), ("below", 2 * SEGMENT, below)):
+    for name, start, blocker in (("alone", FIRST_SETTLE, None), ("above", FIRST + SETTLE, above),
+                                 ("below", FIRST + SEGMENT + SETTLE, below)):
         extra_rf = [blocker] if blocker else []
         extra_bb = [abs(blocker - F_LO)] if blocker else []
-        result = receiver.measure_window(t, wave, F_LO, start + receiver.SETTLE, [receiver.F_TONE], emf, extra_rf, extra_bb)
+        result = receiver.measure_window(t, wave, F_LO, start, [receiver.F_TONE], emf, extra_rf, extra_bb)
         gains[name] = result["gain_db"]
         responses[name] = result["response"][receiver.F_TONE]
 

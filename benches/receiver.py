@@ -3,7 +3,8 @@ import numpy as np
 from benches import blocks, simulate
 from measure import response, rf, tones, waves, windows
 
-SETTLE = 150e-9
+# image rejection settles last, within 1 dB from 100 ns at tt_1v20_27 and ss_1v14_m40, 120 ns at ss_1v14_85
+SETTLE = 130e-9
 WINDOW = 200e-9
 F_TONE = 5e6
 PILOTS = (10e6, 15e6, 20e6, 25e6, 30e6)

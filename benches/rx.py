@@ -37,8 +37,9 @@ def main():
             "offset_mv": result["offset_mv"],
             "gm_ms": found["tia"]["gm"] * 1e3,
         }
-        # the untrimmed part at the typical corner
-        if simulate.corner()["process"] == "tt":
+        # the untrimmed part at the typical corner; no row reads it from a mismatch sample, so the samples
+        # skip its second receiver run
+        if simulate.corner()["process"] == "tt" and simulate.mismatch_seed() is None:
             untrimmed = result if code == 4 else receiver.receive(f_lo, 4, "receiver_code4")
             figures["gain_pretrim_db"] = untrimmed["gain_db"]
     gates = result["gates"]

@@ -50,6 +50,25 @@ def lo2x_duty():
     return duty
 
 
+def trim_code():
+    """The trim code that a run sets with the code parameter, or None where it sets none."""
+    value = os.environ.get("SIGNOFF_CODE")
+    if value is None:
+        return None
+    try:
+        code = float(value)
+    except ValueError:
+        raise SimulationFailed(f"code = {value!r} is not a number") from None
+    if not code.is_integer() or not 0 <= code <= 7:
+        raise SimulationFailed(f"code = {value} is not an integer from 0 to 7")
+    return int(code)
+
+
+def mismatch_seed():
+    """The seed of a mismatch sample, or None for the nominal part."""
+    return os.environ.get("SIGNOFF_SEED") or None
+
+
 def cells_text():
     return restored(environment_file("NETLIST").read_text())
 

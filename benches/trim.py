@@ -21,8 +21,10 @@ def parameters(f_lo):
 
 
 def chosen_code():
-    """The tester's code: the model's choice at 868 MHz from this corner's block runs."""
+    """The tester's code: the model's choice at 868 MHz from this corner's block runs, or the code that the
+    run sets with the code parameter."""
+    forced = simulate.trim_code()
     params, found = parameters(F_TRIM)
     table = receiver.code_table(params)
-    code = receiver.choose_code(table)
+    code = receiver.choose_code(table) if forced is None else forced
     return code, table, params, found
