@@ -11,8 +11,7 @@ CONFIG = signoff/temrix.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED = crossed/temrix_crossed.toml
 CROSSINGS = tt_1v20_27,ss_1v14_m40,ff_1v26_85,ss_1v14_85,ff_1v14_85,ff_1v26_m40,ss_1v14_m40_rwcs_cbcs,ff_1v26_85_rbcs_cwcs
-# the whole receiver where the block runs moved furthest: most gm and power, least gm
-CROSSED_RX = ff_1v26_m40,ss_1v14_85
+# the blocker where the block runs give the least gm
 CROSSED_BLOCKER = ss_1v14_85
 # the divider's toggle margin where it is slowest
 CROSSED_LO = ss_1v14_m40,ss_1v14_85
@@ -30,7 +29,8 @@ TRIM_TAG = $(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT)))
 .PHONY: typ test netlist tools core layout_png corners wake crossed trim model datasheet attribution clean
 
 typ: tools netlist core
-	signoff sim $(CONFIG) rx --corner tt_1v20_27
+	@echo "the rx testbench at tt_1v20_27 runs for about 8 minutes on one core"
+	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 0
 
 netlist: $(NETLISTS)
 
@@ -75,30 +75,47 @@ test: tools netlist core
 # records of what CI leaves out, committed with the command that wrote them; the runs share the cores,
 # and the record is written only when every one of them has passed. CORNER_RUNS=no writes the record
 # from the runs already in build/corners, for example after one of them was repeated on its own.
+# The mismatch samples of the rx testbench, then those of the lo testbench, take five cores. The other
+# three run the corners testbench (three receivers at once in each run), then the duty sweep beside the
+# stress runs, then the nominal lo and lo_pd testbenches.
 CORNER_SAMPLES = 16
+SAMPLE_CORNERS = tt_1v20_27,ff_1v26_85
+STRESS_CORNERS = ff_1v26_85,ss_1v14_m40
+NOMINAL_CORNERS = tt_1v20_27,ss_1v14_m40,ff_1v26_85
 DUTIES = 0.45,0.48,0.52,0.55
 CORNER_RUNS ?= yes
 
 corners: tools netlist core
 	@mkdir -p records build/corners
 	$(if $(filter no,$(CORNER_RUNS)),@echo "the record is written from the runs in build/corners"; true,pids=(); \
-	signoff sim $(CONFIG) corners -j 3 >build/corners/codes.txt 2>&1 & pids+=($$!); \
-	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples $(CORNER_SAMPLES) -j 4 --out build/signoff/corners_rx >build/corners/rx.txt 2>&1 & pids+=($$!); \
-	signoff sim $(CONFIG) lo --corner tt_1v20_27 --samples $(CORNER_SAMPLES) -j 2 --out build/signoff/corners_lo >build/corners/lo.txt 2>&1 & pids+=($$!); \
-	signoff sim $(CONFIG) lo --corner tt_1v20_27 -j 1 --out build/signoff/corners_lo_typ >build/corners/lo_typ.txt 2>&1 & pids+=($$!); \
-	signoff sim $(CONFIG) lo --corner ss_1v14_m40,ff_1v26_85 -j 2 --out build/signoff/corners_lo_ends >build/corners/lo_ends.txt 2>&1 & pids+=($$!); \
-	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 0 --at lo2x_duty=$(DUTIES) -j 2 --out build/signoff/corners_duty >build/corners/duty.txt 2>&1 & pids+=($$!); \
-	signoff sim $(CONFIG) stress --corner ff_1v26_85 -j 1 >build/corners/stress.txt 2>&1 & pids+=($$!); \
+	{ status=0; \
+	  signoff sim $(CONFIG) rx --corner $(SAMPLE_CORNERS) --samples $(CORNER_SAMPLES) -j 5 --out build/signoff/corners_rx \
+	    >build/corners/rx.txt 2>&1 || status=1; \
+	  signoff sim $(CONFIG) lo --corner $(SAMPLE_CORNERS) --samples $(CORNER_SAMPLES) -j 5 --out build/signoff/corners_lo \
+	    >build/corners/lo.txt 2>&1 || status=1; \
+	  exit $$status; } & pids+=($$!); \
+	{ status=0; \
+	  signoff sim $(CONFIG) corners -j 1 >build/corners/codes.txt 2>&1 || status=1; \
+	  signoff sim $(CONFIG) stress --corner $(STRESS_CORNERS) -j 1 --out build/signoff/corners_stress \
+	    >build/corners/stress.txt 2>&1 & stress=$$!; \
+	  signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 0 --at lo2x_duty=$(DUTIES) -j 2 --out build/signoff/corners_duty \
+	    >build/corners/duty.txt 2>&1 || status=1; \
+	  wait $$stress || status=1; \
+	  signoff sim $(CONFIG) lo --corner $(NOMINAL_CORNERS) -j 3 --out build/signoff/corners_lo_nominal \
+	    >build/corners/lo_nominal.txt 2>&1 || status=1; \
+	  signoff sim $(CONFIG) lo_pd --corner $(NOMINAL_CORNERS) -j 3 >build/corners/lo_pd.txt 2>&1 || status=1; \
+	  exit $$status; } & pids+=($$!); \
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	cat build/corners/*.txt; exit $$status)
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  cat build/corners/codes.txt build/corners/rx.txt build/corners/lo.txt build/corners/lo_typ.txt build/corners/lo_ends.txt \
-	    build/corners/duty.txt \
-	    build/corners/stress.txt; \
+	  cat build/corners/codes.txt build/corners/rx.txt build/corners/lo.txt build/corners/lo_nominal.txt \
+	    build/corners/lo_pd.txt build/corners/duty.txt build/corners/stress.txt; \
 	  echo; echo "The lo testbench's switch gate windows, which signoff's summary lines cut short:"; echo; \
-	  for run in build/signoff/corners_lo_typ/spec/lo/* build/signoff/corners_lo_ends/spec/lo/*; do \
+	  for run in build/signoff/corners_lo_nominal/spec/lo/*; do \
 	    echo "lo $$(basename $$run): $$(tr '\n' ' ' <$$run/post.log)"; done; \
-	  echo; echo "Each mismatch sample of the rx testbench beside the lo testbench's figure of the same seed:"; echo; \
+	  echo; echo "The stress testbench's device voltages, which signoff's summary lines cut short:"; \
+	  $(PYTHON) -m benches.records log stress build/signoff/corners_stress/spec/stress; \
+	  echo; echo "Each mismatch sample of the rx testbench beside the lo testbench's figures of the same corner and seed:"; echo; \
 	  $(PYTHON) -m benches.attribution samples build/signoff/corners_rx/spec/rx build/signoff/corners_lo/spec/lo; } >build/corners.txt
 	mv build/corners.txt records/corners.txt
 
@@ -122,15 +139,35 @@ trim: tools netlist core
 	mv build/trim_$(TRIM_TAG).txt records/trim_$(TRIM_TAG).txt
 	cat records/trim_$(TRIM_TAG).txt
 
-# block runs at the crossings of process, supply, temperature and passives, outside CI
+# block runs at the crossings of process, supply, temperature and passives, outside CI. A part is trimmed
+# once, at 1.2 V and 27 C, and keeps its code, so the whole receiver runs at every crossing, and the blocker
+# at one, with the code that the blocks testbench gives that crossing at 1.2 V and 27 C. Seven receivers
+# run at once beside the blocker, and the record is written only when every run has passed.
+comma = ,
+CROSSED_RX_JOBS = 7
+
 crossed: tools netlist core
-	@mkdir -p records
+	@mkdir -p records build/crossed
 	{ echo "# written by make crossed at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  for bench in blocks stability pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS) -j $(CROSSED_JOBS); done; \
+	  for bench in blocks stability pd lo_pd; do signoff sim $(CROSSED) $$bench --corner $(CROSSINGS) -j $(CROSSED_JOBS); done; \
 	  signoff sim $(CROSSED) lo --corner $(CROSSED_LO) --at flo2x=1.736e9,$(F_TOGGLE) -j $(CROSSED_JOBS) --out build/signoff/crossed_lo; \
 	  for run in build/signoff/crossed_lo/spec/lo/*; do echo "lo $$(basename $$run): $$(tr '\n' ' ' <$$run/post.log)"; done; \
-	  signoff sim $(CROSSED) rx --corner $(CROSSED_RX) -j $(CROSSED_JOBS); \
-	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER); } 2>&1 | tee records/crossed.txt
+	  signoff sim $(CROSSED) blocks --corner $(CROSSINGS) --at vdd=1.2 --at temp=27 -j $(CROSSED_JOBS) \
+	    --out build/signoff/crossed_codes | tee build/crossed/blocks_trim.txt; \
+	  for crossing in $(subst $(comma), ,$(CROSSINGS)); do \
+	    code=$$(sed -n "s/^blocks $$crossing [^:]*: code=\([0-7]\),.*/\1/p" build/crossed/blocks_trim.txt); \
+	    [[ $$code =~ ^[0-7]$$ ]] || { echo "no code of $$crossing in build/crossed/blocks_trim.txt" >&2; exit 1; }; \
+	    echo "$$crossing $$code"; done >build/crossed/codes.txt; \
+	  echo "codes at 1.2 V and 27 C, kept at every supply and temperature: $$(sed 's/ /=/' build/crossed/codes.txt | tr '\n' ' ')"; \
+	  status=0; \
+	  signoff sim $(CROSSED) blocker --corner $(CROSSED_BLOCKER) --at code=$$(sed -n 's/^$(CROSSED_BLOCKER) //p' build/crossed/codes.txt) \
+	    -j 1 --out build/signoff/crossed_blocker >build/crossed/blocker.txt 2>&1 & blocker=$$!; \
+	  xargs -P $(CROSSED_RX_JOBS) -L 1 bash -c 'signoff sim $(CROSSED) rx --corner $$0 --at code=$$1 -j 1 \
+	    --out build/signoff/crossed_rx/$$0 >build/crossed/rx_$$0.txt 2>&1' <build/crossed/codes.txt || status=1; \
+	  wait $$blocker || status=1; \
+	  for crossing in $(subst $(comma), ,$(CROSSINGS)); do cat build/crossed/rx_$$crossing.txt; done; \
+	  cat build/crossed/blocker.txt; exit $$status; } 2>&1 | tee build/crossed.txt
+	mv build/crossed.txt records/crossed.txt
 
 # the image rejection under mismatch with mismatch left in one group of cells at a time, and in all;
 # every other device of a group's netlists is drawn without it

@@ -10,6 +10,8 @@ from model import quadrature, receiver
 GATE = re.compile(r"^receiver gate (?P<phase>\d): start (?P<start>\S+), window (?P<width>\S+) of the period above \S+ V$")
 NOTES = ("model code ", "lo phase ")
 FIGURES = ("irr_db", "iq_gain_db", "iq_phase_deg", "lo_irr_db")
+SAMPLE_FIGURES = ("irr_db", "iq_gain_db", "iq_phase_deg", "offset_mv", "gap_min_ps", "gain_db", "code")
+LO_FIGURES = ("irr_db", "gap_min_ps")
 GROUPS = {"all": "every cell", "lo": "lo_div2, lo_phase, lo_driver and sw_bias", "mixer": "mixer and bb_cap",
           "tia": "both tias"}
 F_LO = 868e6
@@ -55,37 +57,56 @@ def samples(folder, mismatch=True):
     return found
 
 
-def seed(run):
-    name = run.name
-    if "_sample_" not in name:
+def sample(run):
+    """A mismatch sample's corner and seed from its run folder's name."""
+    corner, mark, seed = run.name.rpartition("_sample_")
+    if not mark or not corner or not seed.isdigit():
         raise ValueError(f"{run} is not a mismatch sample")
-    return int(name.rsplit("_sample_", 1)[1])
+    return corner, int(seed)
+
+
+def sample_runs(folder, read, needed):
+    """The figures of every mismatch sample in a bench's run folder, by corner and seed."""
+    found = {}
+    for run in records.run_folders(folder):
+        if "_sample_" not in run.name:
+            continue
+        figures = read(run)
+        if missing := [name for name in needed if name not in figures]:
+            raise ValueError(f"{run}: no {', '.join(missing)}")
+        found[sample(run)] = figures
+    return found
 
 
 def sample_table(rx_folder, lo_folder):
-    """Each seed's receiver figures beside the LO testbench's figure of the same seed, and the worst."""
-    rx, lo = {}, {}
-    for run in records.run_folders(rx_folder):
-        if "_sample_" in run.name:
-            rx[seed(run)], _, _ = rx_run((run / "command.log").read_text(), run / "command.log")
-    for run in records.run_folders(lo_folder):
-        if "_sample_" in run.name:
-            lo[seed(run)] = records.printed((run / "post.log").read_text(), run / "post.log")
+    """Each sample's receiver figures beside the LO testbench's figures of the same corner and seed, and the
+    worst at each corner."""
+    rx = sample_runs(rx_folder, lambda run: rx_run((run / "command.log").read_text(), run / "command.log")[0],
+                     SAMPLE_FIGURES)
+    lo = sample_runs(lo_folder, lambda run: records.printed((run / "post.log").read_text(), run / "post.log"),
+                     LO_FIGURES)
     if not rx or sorted(rx) != sorted(lo):
-        raise ValueError(f"the rx seeds {sorted(rx)} and the lo seeds {sorted(lo)} differ")
-    lines = ["| seed | image rejection (dB) | I/Q amplitude error (dB) | phase error (deg) | output offset (mV) | "
-             "gain (dB) | code | LO windows alone, ideal mixer (dB) |", "|---|---|---|---|---|---|---|---|"]
-    for k in sorted(rx):
-        run = rx[k]
-        lines.append(f"| {k} | {run['irr_db']:.1f} | {run['iq_gain_db']:+.3f} | {run['iq_phase_deg']:+.2f} | "
-                     f"{run['offset_mv']:.2f} | {run['gain_db']:.2f} | {run['code']:.0f} | {lo[k]['irr_db']:.1f} |")
-    worst = min(rx, key=lambda k: rx[k]["irr_db"])
-    gains = [run["gain_db"] for run in rx.values()]
-    lines += ["", f"Worst image rejection {rx[worst]['irr_db']:.1f} dB (seed {worst}), with an I/Q amplitude error of "
-              f"{rx[worst]['iq_gain_db']:+.3f} dB and a phase error of {rx[worst]['iq_phase_deg']:+.2f} degrees; the LO "
-              f"windows of that seed alone give {lo[worst]['irr_db']:.1f} dB. Worst output offset "
-              f"{max(run['offset_mv'] for run in rx.values()):.2f} mV. Gain {min(gains):.2f} to {max(gains):.2f} dB "
-              f"over {len(rx)} samples."]
+        raise ValueError(f"the rx samples {sorted(rx)} and the lo samples {sorted(lo)} differ")
+    lines = ["| corner | seed | image rejection (dB) | I/Q amplitude error (dB) | phase error (deg) | output offset (mV) | "
+             "smallest gap (ps) | gain (dB) | code | LO windows alone, ideal mixer (dB) | LO testbench, smallest gap (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, k in sorted(rx):
+        run, alone = rx[corner, k], lo[corner, k]
+        lines.append(f"| {corner} | {k} | {run['irr_db']:.1f} | {run['iq_gain_db']:+.3f} | {run['iq_phase_deg']:+.2f} | "
+                     f"{run['offset_mv']:.2f} | {run['gap_min_ps']:.1f} | {run['gain_db']:.2f} | {run['code']:.0f} | "
+                     f"{alone['irr_db']:.1f} | {alone['gap_min_ps']:.1f} |")
+    for corner in sorted({corner for corner, _ in rx}):
+        runs = {k: figures for (where, k), figures in rx.items() if where == corner}
+        worst = min(runs, key=lambda k: runs[k]["irr_db"])
+        narrowest = min(runs, key=lambda k: runs[k]["gap_min_ps"])
+        gains = [run["gain_db"] for run in runs.values()]
+        lines += ["", (
+            f"At {corner}, worst image rejection {runs[worst]['irr_db']:.1f} dB (seed {worst}), with an I/Q amplitude "
+            f"error of {runs[worst]['iq_gain_db']:+.3f} dB and a phase error of {runs[worst]['iq_phase_deg']:+.2f} "
+            f"degrees, and the LO windows of that seed alone give {lo[corner, worst]['irr_db']:.1f} dB. Smallest gap "
+            f"{runs[narrowest]['gap_min_ps']:.1f} ps (seed {narrowest}), {lo[corner, narrowest]['gap_min_ps']:.1f} ps "
+            f"in the LO testbench. Worst output offset {max(run['offset_mv'] for run in runs.values()):.2f} mV. "
+            f"Gain {min(gains):.2f} to {max(gains):.2f} dB over {len(runs)} samples.")]
     return lines
 
 

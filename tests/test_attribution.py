@@ -49,30 +49,77 @@ def test_quiet_refuses_a_netlist_without_kit_devices_or_with_mm_ok_set():
         quiet.quiet("XM1 d g s b sg13_lv_nmos w=1u l=0.13u mm_ok=1\n")
 
 
-def write_runs(tmp_path, irrs, lo_irrs):
+def write_runs(tmp_path, corner, irrs, lo_irrs, gaps=None, lo_gaps=None):
+    """Mismatch samples 1, 2, ... of the rx and lo testbenches at one corner."""
+    gaps = gaps or [20.0] * len(irrs)
+    lo_gaps = lo_gaps or [25.0] * len(irrs)
     rx, lo = tmp_path / "rx", tmp_path / "lo"
-    for k, (irr, lo_irr) in enumerate(zip(irrs, lo_irrs), 1):
-        run = rx / f"tt_1v20_27_sample_{k}"
+    for k, (irr, lo_irr, gap, lo_gap) in enumerate(zip(irrs, lo_irrs, gaps, lo_gaps), 1):
+        run = rx / f"{corner}_sample_{k}"
         run.mkdir(parents=True)
         text = RUN.replace("irr_db = 24.2", f"irr_db = {irr}")
-        (run / "command.log").write_text(text + "offset_mv = 1.5\ngain_db = 25.7\ncode = 4\n")
-        run = lo / f"tt_1v20_27_sample_{k}"
+        (run / "command.log").write_text(text + f"offset_mv = {k}.5\ngain_db = 25.7\ncode = 4\ngap_min_ps = {gap}\n")
+        run = lo / f"{corner}_sample_{k}"
         run.mkdir(parents=True)
-        (run / "post.log").write_text(f"irr_db = {lo_irr}\niq_window_ps = 3.0\n")
+        (run / "post.log").write_text(f"irr_db = {lo_irr}\niq_window_ps = 3.0\ngap_min_ps = {lo_gap}\n")
+    # the nominal run, which the table skips
+    (rx / corner).mkdir(exist_ok=True)
     return rx, lo
 
 
+def summary(lines, corner):
+    found = [line for line in lines if line.startswith(f"At {corner},")]
+    assert len(found) == 1
+    return found[0]
+
+
 def test_sample_table_names_the_worst_seed_in_either_order(tmp_path):
-    rx, lo = write_runs(tmp_path / "a", [31.0, 27.5], [40.0, 35.0])
-    assert "Worst image rejection 27.5 dB (seed 2)" in attribution.sample_table(rx, lo)[-1]
-    assert "alone give 35.0 dB" in attribution.sample_table(rx, lo)[-1]
-    rx, lo = write_runs(tmp_path / "b", [27.5, 31.0], [35.0, 40.0])
-    assert "Worst image rejection 27.5 dB (seed 1)" in attribution.sample_table(rx, lo)[-1]
+    rx, lo = write_runs(tmp_path / "a", "tt_1v20_27", [31.0, 27.5], [40.0, 35.0], [12.0, 30.0], [14.0, 33.0])
+    line = summary(attribution.sample_table(rx, lo), "tt_1v20_27")
+    assert "worst image rejection 27.5 dB (seed 2)" in line
+    assert "alone give 35.0 dB" in line
+    assert "Smallest gap 12.0 ps (seed 1), 14.0 ps in the LO testbench" in line
+    assert "Worst output offset 2.50 mV" in line
+    rx, lo = write_runs(tmp_path / "b", "tt_1v20_27", [27.5, 31.0], [35.0, 40.0], [30.0, -4.0], [33.0, 2.0])
+    line = summary(attribution.sample_table(rx, lo), "tt_1v20_27")
+    assert "worst image rejection 27.5 dB (seed 1)" in line
+    assert "Smallest gap -4.0 ps (seed 2), 2.0 ps in the LO testbench" in line
+
+
+def test_sample_table_keeps_the_corners_apart(tmp_path):
+    write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0], [12.0, 30.0])
+    rx, lo = write_runs(tmp_path, "ff_1v26_85", [22.0, 45.0], [30.0, 50.0], [40.0, 8.0])
+    lines = attribution.sample_table(rx, lo)
+    assert "worst image rejection 27.5 dB (seed 2)" in summary(lines, "tt_1v20_27")
+    assert "Smallest gap 12.0 ps (seed 1)" in summary(lines, "tt_1v20_27")
+    assert "worst image rejection 22.0 dB (seed 1)" in summary(lines, "ff_1v26_85")
+    assert "Smallest gap 8.0 ps (seed 2)" in summary(lines, "ff_1v26_85")
+    assert "| ff_1v26_85 | 1 | 22.0 | -0.915 | -3.68 | 1.50 | 40.0 | 25.70 | 4 | 30.0 | 25.0 |" in lines
 
 
 def test_sample_table_refuses_unequal_seeds(tmp_path):
-    rx, lo = write_runs(tmp_path, [31.0, 27.5], [40.0, 35.0])
+    rx, lo = write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
     (lo / "tt_1v20_27_sample_2" / "post.log").unlink()
     (lo / "tt_1v20_27_sample_2").rmdir()
     with pytest.raises(ValueError, match="differ"):
+        attribution.sample_table(rx, lo)
+
+
+def test_sample_table_refuses_the_same_seeds_at_another_corner(tmp_path):
+    rx, _ = write_runs(tmp_path / "a", "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
+    _, lo = write_runs(tmp_path / "b", "ff_1v26_85", [31.0, 27.5], [40.0, 35.0])
+    with pytest.raises(ValueError, match="differ"):
+        attribution.sample_table(rx, lo)
+
+
+def test_sample_table_refuses_a_missing_gap(tmp_path):
+    rx, lo = write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
+    (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\n")
+    with pytest.raises(ValueError, match="no gap_min_ps"):
+        attribution.sample_table(rx, lo)
+    (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\ngap_min_ps = 25.0\n")
+    attribution.sample_table(rx, lo)
+    log = rx / "tt_1v20_27_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("gap_min_ps = 20.0\n", ""))
+    with pytest.raises(ValueError, match="no gap_min_ps"):
         attribution.sample_table(rx, lo)
