@@ -10,8 +10,12 @@ from model import quadrature, receiver
 GATE = re.compile(r"^receiver gate (?P<phase>\d): start (?P<start>\S+), window (?P<width>\S+) of the period above \S+ V$")
 NOTES = ("model code ", "lo phase ")
 FIGURES = ("irr_db", "iq_gain_db", "iq_phase_deg", "lo_irr_db")
-SAMPLE_FIGURES = ("irr_db", "iq_gain_db", "iq_phase_deg", "offset_mv", "gap_min_ps", "gain_db", "code")
-LO_FIGURES = ("irr_db", "gap_min_ps")
+BOUNDARIES = ("01", "12", "23", "30")
+GAPS = tuple(f"gap{boundary}_ps" for boundary in BOUNDARIES)
+SAMPLE_FIGURES = ("irr_db", "iq_gain_db", "iq_phase_deg", "offset_mv", "gap_min_ps", "gain_db", "code", *GAPS)
+LO_FIGURES = ("irr_db", "gap_min_ps", *GAPS)
+# no overlap in mismatch: each boundary's mean gap at least this many standard deviations, no sample negative
+GAP_SIGMAS = 3
 GROUPS = {"all": "every cell", "lo": "lo_div2, lo_phase, lo_driver and sw_bias", "mixer": "mixer and bb_cap",
           "tia": "both tias"}
 F_LO = 868e6
@@ -78,6 +82,32 @@ def sample_runs(folder, read, needed):
     return found
 
 
+def gap_statistics(runs):
+    """Mean, sample standard deviation and least value of each boundary's gap over the samples, and whether
+    every boundary keeps its mean GAP_SIGMAS deviations from zero with no sample negative."""
+    if len(runs) < 2:
+        raise ValueError(f"{len(runs)} samples, at least 2 needed for a spread")
+    found = {}
+    for boundary, name in zip(BOUNDARIES, GAPS):
+        if missing := [k for k, run in enumerate(runs) if name not in run]:
+            raise ValueError(f"no {name} in samples {missing}")
+        gaps = np.array([run[name] for run in runs], dtype=float)
+        if not np.all(np.isfinite(gaps)):
+            raise ValueError(f"{name} is not a number in every sample")
+        found[boundary] = {"mean": float(gaps.mean()), "sigma": float(gaps.std(ddof=1)), "least": float(gaps.min())}
+    held = all(gap["least"] >= 0 and gap["mean"] >= GAP_SIGMAS * gap["sigma"] for gap in found.values())
+    return found, held
+
+
+def gap_line(corner, source, runs):
+    found, held = gap_statistics(runs)
+    parts = [f"{boundary[0]}-{boundary[1]} mean {gap['mean']:.1f} ps, sigma {gap['sigma']:.2f} ps, least {gap['least']:.1f} ps"
+             for boundary, gap in found.items()]
+    verdict = "holds" if held else "is missed"
+    return (f"Gaps at {corner}, {len(runs)} samples of the {source}: {'; '.join(parts)}. "
+            f"The bound of a mean at least {GAP_SIGMAS} sigma with no sample negative {verdict}.")
+
+
 def sample_table(rx_folder, lo_folder):
     """Each sample's receiver figures beside the LO testbench's figures of the same corner and seed, and the
     worst at each corner."""
@@ -107,6 +137,8 @@ def sample_table(rx_folder, lo_folder):
             f"{runs[narrowest]['gap_min_ps']:.1f} ps (seed {narrowest}), {lo[corner, narrowest]['gap_min_ps']:.1f} ps "
             f"in the LO testbench. Worst output offset {max(run['offset_mv'] for run in runs.values()):.2f} mV. "
             f"Gain {min(gains):.2f} to {max(gains):.2f} dB over {len(runs)} samples.")]
+        lines += ["", gap_line(corner, "rx testbench", list(runs.values())),
+                  "", gap_line(corner, "lo testbench", [figures for (where, _), figures in lo.items() if where == corner])]
     return lines
 
 

@@ -58,13 +58,18 @@ def write_runs(tmp_path, corner, irrs, lo_irrs, gaps=None, lo_gaps=None):
         run = rx / f"{corner}_sample_{k}"
         run.mkdir(parents=True)
         text = RUN.replace("irr_db = 24.2", f"irr_db = {irr}")
-        (run / "command.log").write_text(text + f"offset_mv = {k}.5\ngain_db = 25.7\ncode = 4\ngap_min_ps = {gap}\n")
+        (run / "command.log").write_text(text + f"offset_mv = {k}.5\ngain_db = 25.7\ncode = 4\ngap_min_ps = {gap}\n"
+                                         + boundary_gaps(gap))
         run = lo / f"{corner}_sample_{k}"
         run.mkdir(parents=True)
-        (run / "post.log").write_text(f"irr_db = {lo_irr}\niq_window_ps = 3.0\ngap_min_ps = {lo_gap}\n")
+        (run / "post.log").write_text(f"irr_db = {lo_irr}\niq_window_ps = 3.0\ngap_min_ps = {lo_gap}\n" + boundary_gaps(lo_gap))
     # the nominal run, which the table skips
     (rx / corner).mkdir(exist_ok=True)
     return rx, lo
+
+
+def boundary_gaps(smallest):
+    return "".join(f"gap{boundary}_ps = {smallest + extra}\n" for boundary, extra in zip(attribution.BOUNDARIES, (0, 5, 6, 7)))
 
 
 def summary(lines, corner):
@@ -95,6 +100,8 @@ def test_sample_table_keeps_the_corners_apart(tmp_path):
     assert "worst image rejection 22.0 dB (seed 1)" in summary(lines, "ff_1v26_85")
     assert "Smallest gap 8.0 ps (seed 2)" in summary(lines, "ff_1v26_85")
     assert "| ff_1v26_85 | 1 | 22.0 | -0.915 | -3.68 | 1.50 | 40.0 | 25.70 | 4 | 30.0 | 25.0 |" in lines
+    gaps = [line for line in lines if line.startswith("Gaps at ff_1v26_85, 2 samples of the rx testbench")]
+    assert len(gaps) == 1 and "0-1 mean 24.0 ps" in gaps[0] and gaps[0].endswith("is missed.")
 
 
 def test_sample_table_refuses_unequal_seeds(tmp_path):
@@ -114,12 +121,51 @@ def test_sample_table_refuses_the_same_seeds_at_another_corner(tmp_path):
 
 def test_sample_table_refuses_a_missing_gap(tmp_path):
     rx, lo = write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
-    (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\n")
+    (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\n" + boundary_gaps(25.0))
     with pytest.raises(ValueError, match="no gap_min_ps"):
         attribution.sample_table(rx, lo)
-    (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\ngap_min_ps = 25.0\n")
+    (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\ngap_min_ps = 25.0\n" + boundary_gaps(25.0))
     attribution.sample_table(rx, lo)
     log = rx / "tt_1v20_27_sample_2" / "command.log"
     log.write_text(log.read_text().replace("gap_min_ps = 20.0\n", ""))
     with pytest.raises(ValueError, match="no gap_min_ps"):
         attribution.sample_table(rx, lo)
+
+
+def gap_runs(**boundaries):
+    count = len(next(iter(boundaries.values())))
+    return [{f"gap{boundary}_ps": values[k] for boundary, values in boundaries.items()} for k in range(count)]
+
+
+def test_gap_statistics_known_spread_in_either_order():
+    runs = gap_runs(**{"01": [10.0, 14.0], "12": [30.0, 36.0], "23": [20.0, 20.5], "30": [18.0, 22.0]})
+    found, held = attribution.gap_statistics(runs)
+    assert found["01"] == pytest.approx({"mean": 12.0, "sigma": 2 ** 1.5, "least": 10.0})
+    assert found["12"]["least"] == 30.0
+    assert held
+    reversed_found, _ = attribution.gap_statistics(runs[::-1])
+    for boundary, gap in found.items():
+        assert reversed_found[boundary] == pytest.approx(gap)
+
+
+def test_gap_statistics_misses_a_wide_spread_or_an_overlap():
+    # mean 6 ps against a sigma of 4.24 ps at one boundary
+    _, held = attribution.gap_statistics(gap_runs(**{"01": [20.0, 21.0], "12": [3.0, 9.0], "23": [20.0, 21.0], "30": [20.0, 21.0]}))
+    assert not held
+    # a wide mean, but one sample overlaps
+    _, held = attribution.gap_statistics(gap_runs(**{"01": [-0.5, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0, 40.0],
+                                                      "12": [20.0] * 11 + [21.0], "23": [20.0] * 11 + [21.0],
+                                                      "30": [20.0] * 11 + [21.0]}))
+    assert not held
+
+
+def test_gap_statistics_refuses_missing_or_garbled_gaps():
+    runs = gap_runs(**{"01": [10.0, 14.0], "12": [30.0, 36.0], "23": [20.0, 20.5], "30": [18.0, 22.0]})
+    del runs[1]["gap23_ps"]
+    with pytest.raises(ValueError, match="no gap23_ps"):
+        attribution.gap_statistics(runs)
+    runs = gap_runs(**{"01": [10.0, float("nan")], "12": [30.0, 36.0], "23": [20.0, 20.5], "30": [18.0, 22.0]})
+    with pytest.raises(ValueError, match="not a number"):
+        attribution.gap_statistics(runs)
+    with pytest.raises(ValueError, match="at least 2"):
+        attribution.gap_statistics(runs[:1])
