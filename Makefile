@@ -19,6 +19,7 @@ F_TOGGLE = 2.2875e9
 CROSSED_JOBS ?= 8
 RECORD_VIEWS = the tia from its merged extraction, the other cells schematic
 SHELL = /bin/bash
+comma = ,
 .SHELLFLAGS = -eo pipefail -c
 
 CORNER ?= ss_1v14_m40
@@ -89,8 +90,9 @@ corners: tools netlist core
 	@mkdir -p records build/corners
 	$(if $(filter no,$(CORNER_RUNS)),@echo "the record is written from the runs in build/corners"; true,pids=(); \
 	{ status=0; \
-	  signoff sim $(CONFIG) rx --corner $(SAMPLE_CORNERS) --samples $(CORNER_SAMPLES) -j 5 --out build/signoff/corners_rx \
-	    >build/corners/rx.txt 2>&1 || status=1; \
+	  for corner in $(subst $(comma), ,$(SAMPLE_CORNERS)); do \
+	    signoff sim $(CONFIG) rx --corner $$corner --samples $(CORNER_SAMPLES) -j 5 --out build/signoff/corners_rx_$$corner \
+	      >build/corners/rx_$$corner.txt 2>&1 || status=1; done; \
 	  signoff sim $(CONFIG) lo --corner $(SAMPLE_CORNERS) --samples $(CORNER_SAMPLES) -j 5 --out build/signoff/corners_lo \
 	    >build/corners/lo.txt 2>&1 || status=1; \
 	  exit $$status; } & pids+=($$!); \
@@ -108,7 +110,8 @@ corners: tools netlist core
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	cat build/corners/*.txt; exit $$status)
 	{ echo "# written by make corners at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
-	  cat build/corners/codes.txt build/corners/rx.txt build/corners/lo.txt build/corners/lo_nominal.txt \
+	  cat build/corners/codes.txt $(foreach corner,$(subst $(comma), ,$(SAMPLE_CORNERS)),build/corners/rx_$(corner).txt) \
+	    build/corners/lo.txt build/corners/lo_nominal.txt \
 	    build/corners/lo_pd.txt build/corners/duty.txt build/corners/stress.txt; \
 	  echo; echo "The lo testbench's switch gate windows, which signoff's summary lines cut short:"; echo; \
 	  for run in build/signoff/corners_lo_nominal/spec/lo/*; do \
@@ -116,7 +119,9 @@ corners: tools netlist core
 	  echo; echo "The stress testbench's device voltages, which signoff's summary lines cut short:"; \
 	  $(PYTHON) -m benches.records log stress build/signoff/corners_stress/spec/stress; \
 	  echo; echo "Each mismatch sample of the rx testbench beside the lo testbench's figures of the same corner and seed:"; echo; \
-	  $(PYTHON) -m benches.attribution samples build/signoff/corners_rx/spec/rx build/signoff/corners_lo/spec/lo; } >build/corners.txt
+	  $(PYTHON) -m benches.attribution samples \
+	    $(subst $(eval) ,$(comma),$(foreach corner,$(subst $(comma), ,$(SAMPLE_CORNERS)),build/signoff/corners_rx_$(corner)/spec/rx)) \
+	    build/signoff/corners_lo/spec/lo; } >build/corners.txt
 	mv build/corners.txt records/corners.txt
 
 wake: tools netlist core
@@ -143,7 +148,6 @@ trim: tools netlist core
 # once, at 1.2 V and 27 C, and keeps its code, so the whole receiver runs at every crossing, and the blocker
 # at one, with the code that the blocks testbench gives that crossing at 1.2 V and 27 C. Seven receivers
 # run at once beside the blocker, and the record is written only when every run has passed.
-comma = ,
 CROSSED_RX_JOBS = 7
 
 crossed: tools netlist core

@@ -69,16 +69,19 @@ def sample(run):
     return corner, int(seed)
 
 
-def sample_runs(folder, read, needed):
-    """The figures of every mismatch sample in a bench's run folder, by corner and seed."""
+def sample_runs(folders, read, needed):
+    """The figures of every mismatch sample in a bench's run folders, by corner and seed."""
     found = {}
-    for run in records.run_folders(folder):
-        if "_sample_" not in run.name:
-            continue
-        figures = read(run)
-        if missing := [name for name in needed if name not in figures]:
-            raise ValueError(f"{run}: no {', '.join(missing)}")
-        found[sample(run)] = figures
+    for folder in folders:
+        for run in records.run_folders(folder):
+            if "_sample_" not in run.name:
+                continue
+            figures = read(run)
+            if missing := [name for name in needed if name not in figures]:
+                raise ValueError(f"{run}: no {', '.join(missing)}")
+            if sample(run) in found:
+                raise ValueError(f"{run}: the sample stands in two folders")
+            found[sample(run)] = figures
     return found
 
 
@@ -108,12 +111,12 @@ def gap_line(corner, source, runs):
             f"The bound of a mean at least {GAP_SIGMAS} sigma with no sample negative {verdict}.")
 
 
-def sample_table(rx_folder, lo_folder):
+def sample_table(rx_folders, lo_folders):
     """Each sample's receiver figures beside the LO testbench's figures of the same corner and seed, and the
     worst at each corner."""
-    rx = sample_runs(rx_folder, lambda run: rx_run((run / "command.log").read_text(), run / "command.log")[0],
+    rx = sample_runs(rx_folders, lambda run: rx_run((run / "command.log").read_text(), run / "command.log")[0],
                      SAMPLE_FIGURES)
-    lo = sample_runs(lo_folder, lambda run: records.printed((run / "post.log").read_text(), run / "post.log"),
+    lo = sample_runs(lo_folders, lambda run: records.printed((run / "post.log").read_text(), run / "post.log"),
                      LO_FIGURES)
     if not rx or sorted(rx) != sorted(lo):
         raise ValueError(f"the rx samples {sorted(rx)} and the lo samples {sorted(lo)} differ")
@@ -155,11 +158,11 @@ def row(group, runs):
 
 def main(argv):
     if len(argv) == 3 and argv[0] == "samples":
-        print("\n".join(sample_table(Path(argv[1]), Path(argv[2]))))
+        print("\n".join(sample_table([Path(name) for name in argv[1].split(",")], [Path(name) for name in argv[2].split(",")])))
         return 0
     if len(argv) != 1:
         print("usage: python3 -m benches.attribution FOLDER (holding run_all, run_lo, run_mixer, run_tia)\n"
-              "       python3 -m benches.attribution samples SPEC_FOLDER/rx SPEC_FOLDER/lo", file=sys.stderr)
+              "       python3 -m benches.attribution samples SPEC_FOLDER/rx[,SPEC_FOLDER/rx...] SPEC_FOLDER/lo[,...]", file=sys.stderr)
         return 2
     folder = Path(argv[0])
     print("| mismatch in | samples | image rejection, worst (dB) | median (dB) | I/Q amplitude error, sigma (dB) | "

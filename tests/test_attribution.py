@@ -80,13 +80,13 @@ def summary(lines, corner):
 
 def test_sample_table_names_the_worst_seed_in_either_order(tmp_path):
     rx, lo = write_runs(tmp_path / "a", "tt_1v20_27", [31.0, 27.5], [40.0, 35.0], [12.0, 30.0], [14.0, 33.0])
-    line = summary(attribution.sample_table(rx, lo), "tt_1v20_27")
+    line = summary(attribution.sample_table([rx], [lo]), "tt_1v20_27")
     assert "worst image rejection 27.5 dB (seed 2)" in line
     assert "alone give 35.0 dB" in line
     assert "Smallest gap 12.0 ps (seed 1), 14.0 ps in the LO testbench" in line
     assert "Worst output offset 2.50 mV" in line
     rx, lo = write_runs(tmp_path / "b", "tt_1v20_27", [27.5, 31.0], [35.0, 40.0], [30.0, -4.0], [33.0, 2.0])
-    line = summary(attribution.sample_table(rx, lo), "tt_1v20_27")
+    line = summary(attribution.sample_table([rx], [lo]), "tt_1v20_27")
     assert "worst image rejection 27.5 dB (seed 1)" in line
     assert "Smallest gap -4.0 ps (seed 2), 2.0 ps in the LO testbench" in line
 
@@ -94,7 +94,7 @@ def test_sample_table_names_the_worst_seed_in_either_order(tmp_path):
 def test_sample_table_keeps_the_corners_apart(tmp_path):
     write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0], [12.0, 30.0])
     rx, lo = write_runs(tmp_path, "ff_1v26_85", [22.0, 45.0], [30.0, 50.0], [40.0, 8.0])
-    lines = attribution.sample_table(rx, lo)
+    lines = attribution.sample_table([rx], [lo])
     assert "worst image rejection 27.5 dB (seed 2)" in summary(lines, "tt_1v20_27")
     assert "Smallest gap 12.0 ps (seed 1)" in summary(lines, "tt_1v20_27")
     assert "worst image rejection 22.0 dB (seed 1)" in summary(lines, "ff_1v26_85")
@@ -104,32 +104,42 @@ def test_sample_table_keeps_the_corners_apart(tmp_path):
     assert len(gaps) == 1 and "0-1 mean 24.0 ps" in gaps[0] and gaps[0].endswith("is missed.")
 
 
+def test_sample_table_joins_the_corners_of_two_folders(tmp_path):
+    rx_tt, lo_tt = write_runs(tmp_path / "tt", "tt_1v20_27", [31.0, 27.5], [40.0, 35.0], [12.0, 30.0])
+    rx_ff, lo_ff = write_runs(tmp_path / "ff", "ff_1v26_85", [22.0, 45.0], [30.0, 50.0], [40.0, 8.0])
+    lines = attribution.sample_table([rx_tt, rx_ff], [lo_tt, lo_ff])
+    assert "worst image rejection 27.5 dB (seed 2)" in summary(lines, "tt_1v20_27")
+    assert "worst image rejection 22.0 dB (seed 1)" in summary(lines, "ff_1v26_85")
+    with pytest.raises(ValueError, match="two folders"):
+        attribution.sample_table([rx_tt, rx_tt], [lo_tt])
+
+
 def test_sample_table_refuses_unequal_seeds(tmp_path):
     rx, lo = write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
     (lo / "tt_1v20_27_sample_2" / "post.log").unlink()
     (lo / "tt_1v20_27_sample_2").rmdir()
     with pytest.raises(ValueError, match="differ"):
-        attribution.sample_table(rx, lo)
+        attribution.sample_table([rx], [lo])
 
 
 def test_sample_table_refuses_the_same_seeds_at_another_corner(tmp_path):
     rx, _ = write_runs(tmp_path / "a", "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
     _, lo = write_runs(tmp_path / "b", "ff_1v26_85", [31.0, 27.5], [40.0, 35.0])
     with pytest.raises(ValueError, match="differ"):
-        attribution.sample_table(rx, lo)
+        attribution.sample_table([rx], [lo])
 
 
 def test_sample_table_refuses_a_missing_gap(tmp_path):
     rx, lo = write_runs(tmp_path, "tt_1v20_27", [31.0, 27.5], [40.0, 35.0])
     (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\n" + boundary_gaps(25.0))
     with pytest.raises(ValueError, match="no gap_min_ps"):
-        attribution.sample_table(rx, lo)
+        attribution.sample_table([rx], [lo])
     (lo / "tt_1v20_27_sample_1" / "post.log").write_text("irr_db = 40.0\niq_window_ps = 3.0\ngap_min_ps = 25.0\n" + boundary_gaps(25.0))
-    attribution.sample_table(rx, lo)
+    attribution.sample_table([rx], [lo])
     log = rx / "tt_1v20_27_sample_2" / "command.log"
     log.write_text(log.read_text().replace("gap_min_ps = 20.0\n", ""))
     with pytest.raises(ValueError, match="no gap_min_ps"):
-        attribution.sample_table(rx, lo)
+        attribution.sample_table([rx], [lo])
 
 
 def gap_runs(**boundaries):
