@@ -177,9 +177,19 @@ The project needs these tools, which the machine image provides:
 
 Each baseband node is switched to rfp in one phase and to rfn in the opposite one, so it sees the source
 for two quarter periods in every LO period. The switch gates are driven through coupling capacitors and
-biased at vgb, about 0.68 of vdda, so that they swing from about 0.58 V to 1.6 V at tt_1v20_27. The tia
-inputs and outputs sit near 0.5 V, at the trip point of the inverters. The main and common-mode
-inverters use 0.5 um channels, because at minimum length they have no headroom at ss_1v14_m40.
+biased at vgb, so that they swing from about 0.61 V to 1.62 V at tt_1v20_27. The tia inputs and outputs
+sit near 0.5 V, at the trip point of the inverters. The main and common-mode inverters use 0.5 um
+channels, because at minimum length they have no headroom at ss_1v14_m40.
+
+A switch conducts while its gate is above its threshold, so the gap between adjacent windows depends
+on where that threshold sits in the gate swing. vgb therefore tracks the threshold. It is the drain of
+a replica of the mixer switch (two instances of one switch, 100 um at 0.13 um), whose source sits at
+the output of a diode-connected inverter of the tia's channel length, a replica of the baseband common
+mode. The replica's gate is fed from the gated supply through 4.7 kohm of rppd, and vgb is taken 0.8 kohm
+further down that feed. The step across the second resistor is a fixed share of the feed's headroom,
+so it grows at the fast corners, where the replica alone would leave vgb too high, and shrinks at the
+slow ones. The threshold then sits at 0.42 to 0.46 of the swing at every corner and
+crossing, and the bias draws 62 to 174 uA from vdda (ss_1v14_m40 to ff_1v26_85).
 
 The gain follows Rf. Codes 0 to 7 give Rf of 2.33 to 7.26 kohm at tt_1v20_27 (tia block run of the rx testbench on the
 merged extraction, the same as on the schematic). A higher code gives more gain. The model in `model/` picks the code nearest 26 dB
