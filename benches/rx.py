@@ -37,9 +37,9 @@ def main():
             "offset_mv": result["offset_mv"],
             "gm_ms": found["tia"]["gm"] * 1e3,
         }
-        # the untrimmed part at the typical corner; no row reads it from a mismatch sample, so the samples
-        # skip its second receiver run
-        if simulate.corner()["process"] == "tt" and simulate.mismatch_seed() is None:
+        # the untrimmed part beside the trimmed one; no row reads it from a mismatch sample or from a run
+        # at a fixed code, so those skip its second receiver run
+        if simulate.mismatch_seed() is None and simulate.trim_code() is None:
             untrimmed = result if code == 4 else receiver.receive(f_lo, 4, "receiver_code4")
             figures["gain_pretrim_db"] = untrimmed["gain_db"]
     gates = result["gates"]
