@@ -59,21 +59,15 @@ def test_missing_or_garbled_gates_fail():
         windows.first_harmonics(t, [waves[0], broken, waves[2], waves[3]], 1.1, T_LO, span())
 
 
-def test_gaps_of_known_gates():
-    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.24, 0.235, 0.22, 0.245])
+@pytest.mark.parametrize("widths, expected", [
+    ([0.24, 0.235, 0.22, 0.245], [0.01, 0.015, 0.03, 0.005]),
+    ([0.245, 0.24, 0.235, 0.22], [0.005, 0.01, 0.015, 0.03]),
+    ([0.22, 0.235, 0.24, 0.245], [0.03, 0.015, 0.01, 0.005]),
+])
+def test_gaps_of_known_gates_with_the_smallest_anywhere(widths, expected):
+    t, waves = gates([0.0, 0.25, 0.5, 0.75], widths)
     gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
-    assert gaps == pytest.approx([0.01, 0.015, 0.03, 0.005], abs=2e-4)
-    assert smallest == pytest.approx(0.005, abs=2e-4)
-
-
-def test_smallest_gap_at_either_end():
-    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.245, 0.24, 0.235, 0.22])
-    gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
-    assert gaps == pytest.approx([0.005, 0.01, 0.015, 0.03], abs=2e-4)
-    assert smallest == pytest.approx(0.005, abs=2e-4)
-    t, waves = gates([0.0, 0.25, 0.5, 0.75], [0.22, 0.235, 0.24, 0.245])
-    gaps, smallest = windows.boundary_gaps(t, waves, 1.1, T_LO, span())
-    assert gaps == pytest.approx([0.03, 0.015, 0.01, 0.005], abs=2e-4)
+    assert gaps == pytest.approx(expected, abs=2e-4)
     assert smallest == pytest.approx(0.005, abs=2e-4)
 
 
