@@ -107,10 +107,11 @@ Both bounds on the committed circuit
 
 The no-overlap bound holds in the ``make corners`` record (rx testbench, 16 samples at each corner).
 At tt_1v20_27 each boundary's mean gap is 4.9 to 6.2 standard deviations from zero, and the smallest
-gap of any sample is 8.2 ps. At ff_1v26_85 the means are 6.5 to 7.7 standard deviations from zero, and
+gap of any sample is 8.2 ps. At ff_1v26_85 the means are 6.4 to 7.7 standard deviations from zero, and
 the smallest gap is 12.4 ps. The bandwidth bound holds in the ``make crossed`` record,
 where every crossing runs the receiver at the code that its process and passives receive at 1.2 V and
 27 C (5 for the slow parts, 2 for the fast, 3 at tt_1v20_27, and 2 and 5 with the passives set against
-the transistors). The lowest bandwidth is 9.58 MHz at ss, 1.14 V, 85 C (code 5) and 9.78 MHz at
+the transistors). With the committed bb_cap a slow part receives code 5 at the test condition, not 6,
+because the higher pole lifts the gain at 5 MHz. The lowest bandwidth is 9.58 MHz at ss, 1.14 V, 85 C (code 5) and 9.78 MHz at
 ff_1v26_85 with rsil low and MIM high (code 5), and every crossing leaves a positive gap, 17.5 ps at
 least.
