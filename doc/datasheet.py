@@ -708,7 +708,9 @@ def results_rows(limits, values, corners):
         if not entries:
             raise InputError(f"row {spec['name']} ({spec['source']}) has no value in the sign-off")
         found = summary(spec, entries)
-        missing = [corner for corner in spec.get("corners", corners) if corner not in found["corners"]]
+        # a mismatch row without a corner list runs its samples at the typical corner alone
+        expected = spec.get("corners", [TYPICAL] if spec.get("samples") else corners)
+        missing = [corner for corner in expected if corner not in found["corners"]]
         if missing:
             raise InputError(f"row {spec['name']} has no value at {', '.join(missing)}")
         typical = number(found["typical"])

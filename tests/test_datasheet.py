@@ -109,6 +109,17 @@ def test_every_row_needs_values_at_its_corners():
         datasheet.results_rows(limits, {"gain": values["gain"]}, CORNERS)
 
 
+def test_a_mismatch_row_needs_its_samples_at_the_typical_corner_alone():
+    limits = [{"name": "quadrature_mismatch", "figure": "rx.irr_db", "min": 25, "unit": "dB", "samples": 8,
+               "source": "x"}]
+    values = {"quadrature_mismatch": [(f"tt_1v20_27 sample {k}", 30.0 + k, "dB", "schematic") for k in (1, 2)]}
+    rows, _ = datasheet.results_rows(limits, values, CORNERS)
+    assert rows[0][3:6] == ["31", "31.5 (median of 2)", "32"]
+    moved = {"quadrature_mismatch": [("ff_1v26_85 sample 1", 31.0, "dB", "schematic")]}
+    with pytest.raises(datasheet.InputError, match="tt_1v20_27"):
+        datasheet.results_rows(limits, moved, CORNERS)
+
+
 def test_project_limits_parse():
     rows, corners = datasheet.limit_rows([datasheet.ROOT / path for path in datasheet.LIMITS])
     assert corners == CORNERS
