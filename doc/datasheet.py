@@ -899,7 +899,8 @@ def document(inputs, plots):
                          f"rating by {row['value'] - stress.RATING_V:.3f} V at {row['corner']} ({row['device']}), "
                          f"{'in the first LO periods' if row['early'] else 'with the receiver settled'}.")
         if row["early"]:
-            sentences.append(f"Once settled it reaches at most {row['settled']:.3f} V.")
+            above = ", also above the rating" if row["settled"] > stress.RATING_V else ""
+            sentences.append(f"Once settled it reaches at most {row['settled']:.3f} V{above}.")
     lines += paragraph(*sentences)
 
     lines += heading("Trim at production test", "-")

@@ -566,6 +566,7 @@ def test_datasheet_from_a_complete_set(project):
     assert "written by make corners at 1234567" in text
     assert " ".join(text.split()).count("exceeds the rating") == 1
     assert "gate-to-bulk voltage of the mixer switches exceeds the rating by 0.181 V at ff_1v26_85" in " ".join(text.split())
+    assert "Once settled it reaches at most 1.631 V." in " ".join(text.split())
     plots = sorted((project / "doc").glob("*.png"))
     assert len(plots) == 5
     for plot in plots:
