@@ -123,7 +123,8 @@ met every row they bear on (loop margin 96.5 to 99.3 degrees, power-down current
 
 Every crossing keeps the gain within 25.0 to 26.9 dB and the bandwidth at 9.58 MHz or more, 14% above
 the specification's 8 MHz, where the resistor divider gave 7.8 MHz at ss, 1.14 V, 85 C. With the
--15 dBm blocker at that crossing the gain drops by 0.09 dB (0.12 dB against the source EMF). The divider
+-15 dBm blocker at that crossing the gain drops by 0.09 dB (0.12 dB against the source EMF), where the
+blocker testbench's 150 ns of settling after each blocker step leaves about 0.07 dB of error. The divider
 still toggles at 2.29 GHz, 1.25 times the highest lo2x of 1830 MHz, at ss_1v14_m40 and at ss, 1.14 V,
 85 C, where the gate windows through an ideal mixer give 45.8 and 33.7 dB (lo testbench).
 
