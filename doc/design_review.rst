@@ -329,8 +329,10 @@ the row, bench or record that exercises it.
      - The switch gates reached 1.83 V at ff_1v26_85 under the blocker, above the kit's 1.65 V rating
        between gate and bulk, because vgb followed the supply.
      - minor
-     - The tracking bias lowers vgb and the gate's high level at ff_1v26_85. The stress run is
-       repeated, and the datasheet states the largest device voltages with their conditions.
+     - The tracking bias lowers vgb and the gate's high level at ff_1v26_85 (1.54 V settled). It
+       raises them at ss_1v14_m40, where the gates reach 1.72 V settled, and that item stands in
+       ``signoff/pending``. The stress runs cover both corners, and the datasheet states the largest
+       device voltages with their conditions.
      - ``make corners`` record (stress)
    * - R3
      - ``make typ`` also ran the eight mismatch samples of the quadrature_mismatch row and printed
