@@ -744,7 +744,8 @@ def document(inputs, plots):
         "26 dB within 2 dB. The macro powers down while en is low and receives again 1.5 us after en rises.")
     lines += paragraph(
         "The LO path divides lo2x by two into four 25% phases and drives each switch pair through a coupling",
-        "capacitor, with the gate DC level set by the bias vgb at about 0.68 of vdda.",
+        "capacitor. The gate DC level vgb comes from a replica of the mixer switch at the baseband common",
+        "mode, so that the switch threshold sits at the same fraction of the gate swing at every corner.",
         "Each baseband node is connected to rfp in one phase and to rfn in the opposite one.",
         "Baseband capacitors across each tia input pair set the dominant baseband pole, and the tia common mode",
         "is held by diode-connected and cross-coupled inverters.")
