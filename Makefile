@@ -27,7 +27,7 @@ CORNER ?= ss_1v14_m40
 AT ?=
 TRIM_TAG = $(CORNER)$(if $(AT),_at_$(subst =,,$(subst $(eval) ,_,$(strip $(AT)))))
 
-.PHONY: typ test netlist tools core layout_png corners wake crossed trim model datasheet attribution clean
+.PHONY: typ test netlist tools core layout_png corners wake crossed trim model linearity datasheet attribution clean
 
 typ: tools netlist core
 	@echo "the rx testbench at tt_1v20_27 runs for about 8 minutes on one core"
@@ -190,6 +190,32 @@ attribution: tools netlist core
 	done
 	signoff sim $(CONFIG) rx --corner tt_1v20_27 --samples 8 -j $(ATTRIBUTION_JOBS) --out build/attribution/run_all
 	$(PYTHON) -m benches.attribution build/attribution
+
+# two-tone intercepts and blocker compression at the three corners, IIP2 in mismatch samples and harmonic
+# rejection at the typical corner, each after trim. The eight IIP2 samples run first on every core, then
+# the other runs one to a core, longest first; a failed run leaves no record.
+LINEARITY_CORNERS = tt_1v20_27 ss_1v14_m40 ff_1v26_85
+LINEARITY_RUNS = $(foreach bench,compression inband oob,$(foreach corner,$(LINEARITY_CORNERS),linearity_$(bench) $(corner))) \
+  linearity_harmonics tt_1v20_27
+LINEARITY_SAMPLES = 8
+LINEARITY_JOBS ?= 8
+
+linearity: tools netlist core
+	@mkdir -p records build/linearity
+	rm -rf build/signoff/linearity
+	signoff sim $(CONFIG) linearity_iip2 --corner tt_1v20_27 --samples $(LINEARITY_SAMPLES) -j $(LINEARITY_JOBS) \
+	  --out build/signoff/linearity/iip2 2>&1 | tee build/linearity/iip2.txt
+	echo $(LINEARITY_RUNS) | xargs -n 2 -P $(LINEARITY_JOBS) bash -c 'signoff sim $(CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+	  --out build/signoff/linearity/$$0_$$1 >build/linearity/$$0_$$1.txt 2>&1'
+	{ echo "# written by make linearity at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
+	  cat build/linearity/iip2.txt; \
+	  for run in $$(echo $(LINEARITY_RUNS) | xargs -n 2 | tr ' ' '_'); do cat build/linearity/$$run.txt; done; \
+	  echo; echo "Each figure from its run's own output:"; echo; \
+	  $(PYTHON) -m benches.records linearity build/signoff/linearity/*/spec/linearity_*; \
+	  for folder in build/signoff/linearity/*/spec/linearity_*; do \
+	    $(PYTHON) -m benches.records log $$(basename $$folder) $$folder; done; \
+	} >build/linearity.txt
+	mv build/linearity.txt records/linearity.txt
 
 # doc/datasheet.rst and its plots, committed, from the last signoff run and the records; SIGNOFF may
 # also name a signoff sim folder that holds every bench, and any missing or garbled input fails

@@ -38,7 +38,7 @@ def port_source(tones_at):
     return lines
 
 
-def deck(f_lo, code, tones_at, stop, name, saved=NAMES, enable=None, discharged=False):
+def deck(f_lo, code, tones_at, stop, name, saved=NAMES, enable=None, discharged=False, max_step=20e-12):
     """The whole receiver's deck; enable replaces the steady en source, and discharged starts every node at 0 V."""
     lines = [
         simulate.deck_head(f"* temrix_rx at lo {f_lo / 1e6:g} MHz, code {code}"),
@@ -55,7 +55,7 @@ def deck(f_lo, code, tones_at, stop, name, saved=NAMES, enable=None, discharged=
         blocks.output_loads(),
         ".control",
         f"save {' '.join(saved)}",
-        f"tran 5p {stop} 0 20p{' uic' if discharged else ''}",
+        f"tran 5p {stop} 0 {max_step * 1e12:g}p{' uic' if discharged else ''}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt {' '.join(saved)}",

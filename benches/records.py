@@ -156,12 +156,63 @@ def run_logs(bench, folder):
     return lines
 
 
+LINEARITY_PRODUCTS = {
+    "linearity_oob": [("im3", "out-of-band IIP3, 2 f1 - f2 at +5 MHz")],
+    "linearity_inband": [("im3_below", "in-band IIP3, 2 f1 - f2 at +2.5 MHz"),
+                         ("im3_above", "in-band IIP3, 2 f2 - f1 at +10 MHz")],
+    "linearity_iip2": [("im2", "IIP2, f2 - f1 at +5 MHz")],
+}
+
+
+def linearity_table(folders):
+    """The record's table of intercepts, compression points and harmonic rejection from each run's output,
+    with the worst IIP2 of the mismatch samples."""
+    found = {}
+    for folder in folders:
+        found.setdefault(Path(folder).name, {}).update(bench_runs(folder))
+    missing = [bench for bench in (*LINEARITY_PRODUCTS, "linearity_compression", "linearity_harmonics")
+               if bench not in found]
+    if missing:
+        raise ValueError(f"no runs of {', '.join(missing)}")
+    rows = []
+    try:
+        for bench, products in LINEARITY_PRODUCTS.items():
+            for where, values in found[bench].items():
+                powers = f"{values['low_dbm']:g} and {values['high_dbm']:g}"
+                for name, label in products:
+                    rows.append((label, where, values["code"], f"{values[f'{name}_intercept_dbm']:.1f} dBm",
+                                 f"{values[f'{name}_slope']:.2f}", powers))
+        for where, values in found["linearity_compression"].items():
+            point = (f"{values['p1db_dbm']:.1f} dBm" if "p1db_dbm" in values
+                     else f"above {values['p1db_above_dbm']:g} dBm")
+            rows.append(("blocker 1-dB compression, +55 MHz", where, values["code"], point, "", ""))
+        for where, values in found["linearity_harmonics"].items():
+            rows.append(("third harmonic rejection, 3 f_LO - 5 MHz", where, values["code"], f"{values['hr3_db']:.1f} dB",
+                         "", ""))
+            rows.append(("fifth harmonic rejection, 5 f_LO + 5 MHz", where, values["code"], f"{values['hr5_db']:.1f} dB",
+                         "", ""))
+        iip2 = {where: values["im2_intercept_dbm"] for where, values in found["linearity_iip2"].items()}
+    except KeyError as missing:
+        raise ValueError(f"a linearity run lacks {missing}") from None
+
+    worst = min(iip2, key=iip2.get)
+    lines = ["| figure | where | code | value | slope | tone powers (dBm) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {label} | {where} | {code:.0f} | {value} | {slope} | {powers} |"
+              for label, where, code, value, slope, powers in rows]
+    lines += ["", f"Worst IIP2 of {len(iip2)} mismatch samples: {iip2[worst]:.1f} dBm at {worst}."]
+    return lines
+
+
 def main(argv):
     if len(argv) == 3 and argv[0] == "log":
         print("\n".join(run_logs(argv[1], argv[2])))
         return 0
+    if len(argv) >= 2 and argv[0] == "linearity":
+        print("\n".join(linearity_table(argv[1:])))
+        return 0
     if len(argv) != 2 or argv[0] != "trim":
-        print("usage: python3 -m benches.records trim SPEC_FOLDER/trim | log BENCH SPEC_FOLDER/BENCH", file=sys.stderr)
+        print("usage: python3 -m benches.records trim SPEC_FOLDER/trim | log BENCH SPEC_FOLDER/BENCH"
+              " | linearity SPEC_FOLDER/BENCH...", file=sys.stderr)
         return 2
     for where, values in bench_runs(argv[1]).items():
         print("\n".join([line("trim", where, values), "", *trim_table(where, values), ""]))

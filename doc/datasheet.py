@@ -352,6 +352,71 @@ def stress_record(path):
     return {"rows": rows, "corners": list(STRESS_CORNERS), **header}
 
 
+LINEARITY_HEADING = re.compile(r"^(?P<bench>linearity_\w+) at (?P<where>.+), the run's own output:$")
+LINEARITY_CORNERS = ("tt_1v20_27", "ss_1v14_m40", "ff_1v26_85")
+TWO_TONE_FIGURES = {
+    "linearity_oob": [("im3", "out-of-band IIP3", "2 f1 - f2 at +5 MHz, tones at +50 and +95 MHz")],
+    "linearity_inband": [("im3_below", "in-band IIP3", "2 f1 - f2 at +2.5 MHz, tones at +5 and +7.5 MHz"),
+                         ("im3_above", "in-band IIP3", "2 f2 - f1 at +10 MHz, tones at +5 and +7.5 MHz")],
+}
+
+
+def linearity_runs(text, path):
+    """Each linearity run's own figures by bench and condition."""
+    runs, current = {}, None
+    for line in text.splitlines():
+        if match := LINEARITY_HEADING.match(line.strip()):
+            bench = runs.setdefault(match["bench"], {})
+            if match["where"] in bench:
+                raise InputError(f"{path}: the {match['bench']} run at {match['where']} is printed twice")
+            current = bench[match["where"]] = {}
+        elif current is not None and (figure := records.PRINTED.match(line.strip())):
+            current[figure["name"]] = float(figure["value"])
+        elif current is not None and line.strip():
+            current = None
+    return runs
+
+
+def linearity_record(path):
+    """Intercepts, compression points and harmonic rejection from the linearity record."""
+    text = read_text(path, "linearity record")
+    header = record_header(text, path)
+    runs = linearity_runs(text, path)
+    rows, iip2 = [], {}
+    try:
+        for bench, products in TWO_TONE_FIGURES.items():
+            for corner in LINEARITY_CORNERS:
+                values = runs[bench][corner]
+                for name, label, product in products:
+                    rows.append({"figure": label, "product": product, "corner": corner, "code": int(values["code"]),
+                                 "value": values[f"{name}_intercept_dbm"], "slope": values[f"{name}_slope"],
+                                 "powers": (values["low_dbm"], values["high_dbm"]), "unit": "dBm"})
+        for corner in LINEARITY_CORNERS:
+            values = runs["linearity_compression"][corner]
+            above = "p1db_dbm" not in values
+            rows.append({"figure": "blocker 1-dB compression", "product": "-60 dBm tone at +5 MHz, blocker at +55 MHz",
+                         "corner": corner, "code": int(values["code"]),
+                         "value": values["p1db_above_dbm" if above else "p1db_dbm"], "above": above, "unit": "dBm"})
+        for where, values in runs["linearity_iip2"].items():
+            if not where.startswith(f"{TYPICAL} sample="):
+                raise InputError(f"{path}: the IIP2 run at {where} is not a mismatch sample at {TYPICAL}")
+            iip2[int(float(where.split("=")[1]))] = {"value": values["im2_intercept_dbm"], "slope": values["im2_slope"],
+                                                     "code": int(values["code"]),
+                                                     "powers": (values["low_dbm"], values["high_dbm"])}
+        harmonics = runs["linearity_harmonics"][TYPICAL]
+        for name, label, product in (("hr3", "third harmonic rejection", "tone at 3 f_LO - 5 MHz"),
+                                     ("hr5", "fifth harmonic rejection", "tone at 5 f_LO + 5 MHz")):
+            rows.append({"figure": label, "product": product, "corner": TYPICAL, "code": int(harmonics["code"]),
+                         "value": harmonics[f"{name}_db"], "unit": "dB"})
+        plot = runs["linearity_oob"][TYPICAL]
+    except KeyError as missing:
+        raise InputError(f"{path}: no linearity figure or run {missing}") from None
+    if not iip2:
+        raise InputError(f"{path}: no IIP2 samples")
+    worst = min(sorted(iip2), key=lambda seed: iip2[seed]["value"])
+    return {"rows": rows, "iip2": iip2, "worst_iip2": worst, "plot": plot, **header}
+
+
 # sign-off runs
 
 def run_folders(signoff, bench):
@@ -629,6 +694,36 @@ def noise_plot(noise, limits, path):
     return saved(figure, path, "noise figure estimate from the model record")
 
 
+def intercept_plot(values, path):
+    """Output of a wanted tone at the product's frequency and of the third-order product against the power
+    of each tone, with the lines that meet at the intercept."""
+    gain = values["im3_gain_db"]
+    intercept = values["im3_intercept_dbm"]
+    powers = [values["low_dbm"], values["high_dbm"]]
+    levels = [values["im3_at_low_dbm"], values["im3_at_high_dbm"]]
+
+    def output_dbv(dbm):
+        return 20 * math.log10(receiver.emf_amplitude(dbm)) + gain
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    sweep = [min(powers) - 10, intercept + 5]
+    axis.plot(sweep, [output_dbv(power) for power in sweep], "-", color="tab:blue",
+              label="wanted tone at +5 MHz, slope 1")
+    third = [output_dbv(level) for level in levels]
+    offset = sum(level - 3 * power for level, power in zip(third, powers)) / 2
+    axis.plot(sweep, [3 * power + offset for power in sweep], "--", color="tab:red", label="third-order line, slope 3")
+    axis.plot(powers, third, "o", color="tab:red", label=f"2 f1 - f2, measured (slope {values['im3_slope']:.2f})")
+    axis.axvline(intercept, color="0.5", linestyle=":")
+    axis.set_title(f"IIP3 {intercept:+.1f} dBm", fontsize=9)
+    axis.set_ylim(min(third) - 10, output_dbv(intercept) + 10)
+    axis.set_xlabel("available power of each tone (dBm)")
+    axis.set_ylabel("I output at +5 MHz (dBV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    return saved(figure, path, "out-of-band IIP3 at the typical corner from the linearity record")
+
+
 # document
 
 PINS = [
@@ -872,6 +967,43 @@ def document(inputs, plots):
         f"Double-sideband noise figure estimate against trim code, from the model record {inputs['model_path']}",
         f"(written by {noise['command']} at {noise['revision']}, {noise['views']})."]))
 
+    lines += heading("Linearity", "~")
+    linearity = inputs["linearity"]
+    lines += paragraph(
+        "The whole receiver is driven after trim, at the code chosen by the model at each corner, with the",
+        "LO at 868 MHz and every tone from the 50 ohm port source through the board network.",
+        "Each intercept comes from one transient that holds a -60 dBm reference tone at the product's output",
+        "frequency, then the two equal tones at two powers 10 dB apart, each window following 150 ns of settling.",
+        "The product at the differential I output is referred to the available source power through the",
+        "reference tone's gain, and the intercept is where a line of slope 3 (slope 2 for IIP2) fitted to both",
+        "powers meets the line of slope 1. The slope between the two powers is printed beside it, and a run",
+        "whose slope lies more than 0.3 from 3 (or 2) fails.",
+        "The compression point is the power of a blocker 55 MHz above the LO at which the gain of the -60 dBm",
+        "tone against the source EMF has dropped by 1 dB, interpolated between steps of 2.5 dB from -20 to -5 dBm.",
+        "Harmonic rejection is the wanted tone's gain over that of a tone of the same power near the third or",
+        "fifth LO harmonic, which the four-phase mixer folds onto the wanted tone's output, and includes the",
+        "board network's response at those frequencies.")
+    lines += paragraph(
+        f"The figures come from records/linearity.txt (written by {linearity['command']} at",
+        f"{linearity['revision']}, {linearity['views']}). The two-tone and compression runs have no mismatch, so",
+        "their even-order products vanish, including those that share a frequency with an in-band product.")
+    lines += table(["Figure", "Product or stimulus", "Corner", "Code", "Value", "Slope", "Tone powers (dBm)"], [
+        [row["figure"], row["product"], row["corner"], str(row["code"]),
+         f"{'above ' if row.get('above') else ''}{row['value']:.1f} {row['unit']}",
+         f"{row['slope']:.2f}" if "slope" in row else "",
+         f"{row['powers'][0]:g}, {row['powers'][1]:g}" if "powers" in row else ""]
+        for row in linearity["rows"]], widths=[16, 24, 12, 6, 12, 8, 12])
+    worst = linearity["iip2"][linearity["worst_iip2"]]
+    lines += paragraph(
+        f"IIP2 (f2 - f1 at +5 MHz from tones at +50 and +55 MHz) needs mismatch, and {len(linearity['iip2'])}",
+        f"seeded samples at {TYPICAL} give {min(run['value'] for run in linearity['iip2'].values()):.1f} to",
+        f"{max(run['value'] for run in linearity['iip2'].values()):.1f} dBm, the worst in sample",
+        f"{linearity['worst_iip2']} with a slope of {worst['slope']:.2f} between {worst['powers'][0]:g} and",
+        f"{worst['powers'][1]:g} dBm.")
+    lines += figure_block(plots["intercept"], " ".join([
+        f"Out-of-band IIP3 at {TYPICAL}, code {linearity['plot']['code']:.0f}: the output that a wanted tone of the",
+        "same available power would give, and the third-order product at both powers with its line of slope 3."]))
+
     lines += heading("Device voltages", "-")
     voltages = inputs["stress"]
     lines += paragraph(
@@ -977,6 +1109,7 @@ def gather(signoff, tia_signoff, records_folder, model_path):
         "recovery": recovery_record(Path(records_folder) / "wake.txt", corners),
         "duty": duty_record(Path(records_folder) / "corners.txt", quadrature_limit(limits)),
         "stress": stress_record(Path(records_folder) / "corners.txt"),
+        "linearity": linearity_record(Path(records_folder) / "linearity.txt"),
     }
     trims = []
     for tag in TRIM_RECORDS:
@@ -996,6 +1129,7 @@ def generate(signoff, tia_signoff, records_folder, model_path, output):
         "baseband": baseband_plot(inputs["runs"], folder / "datasheet_baseband.png"),
         "wake": wake_plot(inputs["wake"], folder / "datasheet_wake.png"),
         "noise": noise_plot(inputs["noise"]["noise"], inputs["limits"], folder / "datasheet_noise.png"),
+        "intercept": intercept_plot(inputs["linearity"]["plot"], folder / "datasheet_intercept.png"),
     }
     output.write_text(document(inputs, plots))
     return output

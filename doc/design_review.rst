@@ -340,3 +340,13 @@ the row, bench or record that exercises it.
      - minor
      - ``make typ`` runs the nominal part alone and says beforehand that it takes minutes.
      - ``make typ`` time in the README
+   * - N1
+     - The datasheet gave gain, match, bandwidth, noise, blocker drop, wake and power, and no linearity,
+       though out-of-band IIP3, compression under a blocker, IIP2 and harmonic rejection are the figures
+       by which a mixer-first receiver is compared with its peers.
+     - minor
+     - A linearity testbench drives the trimmed receiver with two tones from the 50 ohm port source, and
+       ``make linearity`` records out-of-band and in-band IIP3 and the blocker's 1-dB compression point
+       at the three corners, IIP2 in eight mismatch samples and the third and fifth harmonic rejection.
+       Each intercept is printed with its product's slope, and a slope out of range fails the run.
+     - ``make linearity`` record, the datasheet's linearity section

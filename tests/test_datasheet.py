@@ -493,6 +493,76 @@ def test_stress_record_printed_twice_or_without_header_fails(tmp_path):
         datasheet.stress_record(path)
 
 
+# linearity record
+
+LINEARITY_HEADER = "# written by make linearity at 89abcde, the tia from its merged extraction, the other cells schematic"
+
+
+def linearity_block(bench, where, values):
+    return [f"{bench} at {where}, the run's own output:", "", *(f"{name} = {value}" for name, value in values.items()), ""]
+
+
+def linearity_text(corners, iip2=(41.0, 37.5, 44.2), compression=None):
+    lines = [LINEARITY_HEADER, "linearity_oob tt_1v20_27: code=3, im3_intercept_dbm=7.2", ""]
+    for index, corner in enumerate(corners):
+        lines += linearity_block("linearity_oob", corner, {
+            "code": 3 + index, "low_dbm": -30, "high_dbm": -20, "im3_intercept_dbm": 7.2 - index,
+            "im3_slope": 2.95, "im3_at_low_dbm": -104.4, "im3_at_high_dbm": -74.9, "im3_gain_db": 20.1})
+        lines += linearity_block("linearity_inband", corner, {
+            "code": 3 + index, "low_dbm": -45, "high_dbm": -35, "im3_below_intercept_dbm": -12.0 - index,
+            "im3_below_slope": 3.02, "im3_above_intercept_dbm": -11.0 - index, "im3_above_slope": 3.05})
+        values = {"code": 3 + index, "gain_db": 20.0}
+        values |= compression or ({"p1db_dbm": -9.5 + index} if index else {"p1db_above_dbm": -5})
+        lines += linearity_block("linearity_compression", corner, values)
+    for seed, value in enumerate(iip2, 1):
+        lines += linearity_block("linearity_iip2", f"tt_1v20_27 sample={seed}", {
+            "code": 3, "low_dbm": -30, "high_dbm": -20, "im2_intercept_dbm": value, "im2_slope": 2.0 + seed / 100})
+    lines += linearity_block("linearity_harmonics", "tt_1v20_27", {"code": 3, "gain_db": 20.0, "hr3_db": 12.5,
+                                                                    "hr5_db": 31.0})
+    return "\n".join(lines)
+
+
+def test_linearity_record_known_figures(tmp_path):
+    path = tmp_path / "linearity.txt"
+    path.write_text(linearity_text(CORNERS))
+    found = datasheet.linearity_record(path)
+    assert found["revision"] == "89abcde"
+    rows = {(row["figure"], row["product"][:10], row["corner"]): row for row in found["rows"]}
+    assert rows[("out-of-band IIP3", "2 f1 - f2 ", "ss_1v14_m40")]["value"] == 6.2
+    assert rows[("in-band IIP3", "2 f2 - f1 ", "ff_1v26_85")]["value"] == -13.0
+    assert rows[("in-band IIP3", "2 f2 - f1 ", "ff_1v26_85")]["slope"] == 3.05
+    compression = [row for row in found["rows"] if row["figure"] == "blocker 1-dB compression"]
+    assert [(row["value"], row["above"]) for row in compression] == [(-5, True), (-8.5, False), (-7.5, False)]
+    assert [row["value"] for row in found["rows"] if "harmonic" in row["figure"]] == [12.5, 31.0]
+    assert found["plot"]["im3_at_high_dbm"] == -74.9
+
+
+@pytest.mark.parametrize("iip2, worst", [((41.0, 37.5, 44.2), 2), ((37.5, 41.0, 44.2), 1), ((44.2, 41.0, 37.5), 3)])
+def test_linearity_record_worst_iip2_in_any_order(tmp_path, iip2, worst):
+    path = tmp_path / "linearity.txt"
+    path.write_text(linearity_text(CORNERS, iip2))
+    found = datasheet.linearity_record(path)
+    assert found["worst_iip2"] == worst
+    assert found["iip2"][worst]["value"] == 37.5
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("linearity_harmonics at tt_1v20_27", "linearity_harmonics at ss_1v14_m40"),
+    lambda text: text.replace("im3_above_intercept_dbm = -13.0", "im3_above_intercept = -13.0"),
+    lambda text: text.replace("im2_intercept_dbm", "im2_intercept"),
+    lambda text: text.replace("linearity_oob at ff_1v26_85", "linearity_oob at tt_1v20_27"),
+    lambda text: text.replace("# written by make linearity at 89abcde, ", ""),
+    lambda text: text.replace("tt_1v20_27 sample=2", "ss_1v14_m40"),
+])
+def test_linearity_record_missing_or_garbled_fails(tmp_path, change):
+    path = tmp_path / "linearity.txt"
+    path.write_text(change(linearity_text(CORNERS)))
+    with pytest.raises(datasheet.InputError):
+        datasheet.linearity_record(path)
+    with pytest.raises(datasheet.InputError):
+        datasheet.linearity_record(tmp_path / "none.txt")
+
+
 # whole datasheet
 
 def trim_text(where, shift):
@@ -540,6 +610,7 @@ def project(tmp_path_factory):
         (records / f"trim_{tag}.txt").write_text(trim_text(where, shift))
     (records / "model.txt").write_text(noise_text(corners) + POPULATION_TEXT)
     (records / "wake.txt").write_text(wake_text(corners))
+    (records / "linearity.txt").write_text(linearity_text(corners))
     duty = duty_text({0.45: 22.0, 0.48: 31.0, 0.5: 47.0, 0.52: 33.0, 0.55: 24.0})
     (records / "corners.txt").write_text(duty + STRESS_CASE.read_text().partition("\n")[2])
     (base / "doc").mkdir()
@@ -567,8 +638,10 @@ def test_datasheet_from_a_complete_set(project):
     assert " ".join(text.split()).count("exceeds the rating") == 1
     assert "gate-to-bulk voltage of the mixer switches exceeds the rating by 0.181 V at ff_1v26_85" in " ".join(text.split())
     assert "Once settled it reaches at most 1.631 V." in " ".join(text.split())
+    assert "written by make linearity at 89abcde" in " ".join(text.split())
+    assert "     - above -5.0 dBm\n" in text and "give 37.5 to 44.2 dBm, the worst in sample 2" in " ".join(text.split())
     plots = sorted((project / "doc").glob("*.png"))
-    assert len(plots) == 5
+    assert len(plots) == 6
     for plot in plots:
         assert plot.name in text
         assert 0 < plot.stat().st_size < datasheet.MAX_PLOT_BYTES
@@ -576,6 +649,7 @@ def test_datasheet_from_a_complete_set(project):
 
 @pytest.mark.parametrize("missing", [
     "records/trim_ff_1v26_85_at_vdd1.2_temp27.txt", "records/model.txt", "records/wake.txt", "records/corners.txt",
+    "records/linearity.txt",
     "temrix/spec/rx915/ff_1v26_85",
     "temrix/spec/wake/ss_1v14_m40_force_1.0_sample_1", "temrix/spec/values.csv", "tia/report.json",
     "temrix/spec/stability",

@@ -111,3 +111,49 @@ def test_run_logs_keep_each_whole_output_under_its_condition(tmp_path):
         records.run_logs("recovery", tmp_path)
     with pytest.raises(ValueError, match="no runs"):
         records.run_logs("recovery", tmp_path / "missing")
+
+
+def write_run(folder, figures):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def linearity_folders(base, iip2=(41.0, 37.5)):
+    spec = base / "spec"
+    for corner, shift in (("tt_1v20_27", 0.0), ("ff_1v26_85", -1.0)):
+        write_run(spec / "linearity_oob" / corner, {"code": 3, "low_dbm": -30, "high_dbm": -20,
+                                                     "im3_intercept_dbm": 7.24 + shift, "im3_slope": 2.951})
+        write_run(spec / "linearity_inband" / corner, {
+            "code": 3, "low_dbm": -45, "high_dbm": -35, "im3_below_intercept_dbm": -12.0 + shift,
+            "im3_below_slope": 3.02, "im3_above_intercept_dbm": -11.0 + shift, "im3_above_slope": 3.05})
+        write_run(spec / "linearity_compression" / corner,
+                  {"code": 3, "p1db_dbm": -9.46} if shift else {"code": 3, "p1db_above_dbm": -5})
+    for seed, value in enumerate(iip2, 1):
+        write_run(spec / "linearity_iip2" / f"tt_1v20_27_sample_{seed}", {
+            "code": 3, "low_dbm": -30, "high_dbm": -20, "im2_intercept_dbm": value, "im2_slope": 2.01})
+    write_run(spec / "linearity_harmonics" / "tt_1v20_27", {"code": 3, "hr3_db": 12.54, "hr5_db": 31.0})
+    return [spec / bench for bench in ("linearity_oob", "linearity_inband", "linearity_compression",
+                                       "linearity_iip2", "linearity_harmonics")]
+
+
+@pytest.mark.parametrize("iip2, worst", [((41.0, 37.5), "sample=2"), ((37.5, 41.0), "sample=1")])
+def test_linearity_table_rows_and_worst_iip2(tmp_path, iip2, worst):
+    text = "\n".join(records.linearity_table(linearity_folders(tmp_path, iip2)))
+    assert "| out-of-band IIP3, 2 f1 - f2 at +5 MHz | ff_1v26_85 | 3 | 6.2 dBm | 2.95 | -30 and -20 |" in text
+    assert "| in-band IIP3, 2 f2 - f1 at +10 MHz | tt_1v20_27 | 3 | -11.0 dBm | 3.05 | -45 and -35 |" in text
+    assert "| blocker 1-dB compression, +55 MHz | tt_1v20_27 | 3 | above -5 dBm |" in text
+    assert "| blocker 1-dB compression, +55 MHz | ff_1v26_85 | 3 | -9.5 dBm |" in text
+    assert "| third harmonic rejection, 3 f_LO - 5 MHz | tt_1v20_27 | 3 | 12.5 dB |" in text
+    assert text.endswith(f"Worst IIP2 of 2 mismatch samples: 37.5 dBm at tt_1v20_27 {worst}.")
+
+
+def test_linearity_table_missing_bench_or_figure_fails(tmp_path):
+    folders = linearity_folders(tmp_path)
+    with pytest.raises(ValueError, match="no runs of linearity_harmonics"):
+        records.linearity_table(folders[:-1])
+    (folders[2] / "ff_1v26_85" / "command.log").write_text("code = 3\n")
+    with pytest.raises(ValueError, match="lacks"):
+        records.linearity_table(folders)
+    (folders[2] / "ff_1v26_85" / "command.log").write_text("code = 3\np1db = \n")
+    with pytest.raises(ValueError, match="unparsed"):
+        records.linearity_table(folders)
