@@ -109,8 +109,9 @@ def harmonics(code):
     names = list(HARMONICS)
     starts = [first + k * segment for k in range(len(names))]
     tones_at = [(F_LO + receiver.F_TONE, HARMONIC_DBM, 0.0, first)]
-    tones_at += [(HARMONICS[name][0] * F_LO + HARMONICS[name][1], HARMONIC_DBM, start, start + segment if k < len(names) - 1 else None)
-                 for k, (name, start) in enumerate(zip(names, starts))]
+    for k, (name, start) in enumerate(zip(names, starts)):
+        multiple, offset = HARMONICS[name]
+        tones_at.append((multiple * F_LO + offset, HARMONIC_DBM, start, start + segment if k < len(names) - 1 else None))
     # 20 points in a period of the tone near the fifth harmonic, where the other benches' 20 ps gives 11
     t, output = transient(code, tones_at, starts[-1] + segment, "linearity_harmonics", max_step=HARMONIC_STEP)
     fitted = [receiver.F_TONE]

@@ -985,8 +985,10 @@ def document(inputs, plots):
         "board network's response at those frequencies.")
     lines += paragraph(
         f"The figures come from records/linearity.txt (written by {linearity['command']} at",
-        f"{linearity['revision']}, {linearity['views']}). The two-tone and compression runs have no mismatch, so",
-        "their even-order products vanish, including those that share a frequency with an in-band product.")
+        f"{linearity['revision']}, {linearity['views']}). The two-tone and harmonic runs are simulated with",
+        "reltol=1e-4, because the products lie 50 dB or more under the reference tone.",
+        "The in-band products share their frequencies with even-order ones (f2 - f1 at 2.5 MHz, 2 f1 at 10 MHz),",
+        "which only mismatch makes at the balanced output, and the runs at the three corners draw none.")
     lines += table(["Figure", "Product or stimulus", "Corner", "Code", "Value", "Slope", "Tone powers (dBm)"], [
         [row["figure"], row["product"], row["corner"], str(row["code"]),
          f"{'above ' if row.get('above') else ''}{row['value']:.1f} {row['unit']}",

@@ -349,4 +349,5 @@ the row, bench or record that exercises it.
        ``make linearity`` records out-of-band and in-band IIP3 and the blocker's 1-dB compression point
        at the three corners, IIP2 in eight mismatch samples and the third and fifth harmonic rejection.
        Each intercept is printed with its product's slope, and a slope out of range fails the run.
-     - ``make linearity`` record, the datasheet's linearity section
+     - ``make linearity`` record and the datasheet's linearity section, both still to be written
+       (``signoff/pending``)

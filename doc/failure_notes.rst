@@ -30,3 +30,5 @@ Each failure met during design has a short note of its own, with its cause and f
      - one mismatch sample gave 24.3 dB of image rejection
    * - failure_bandwidth_crossing.rst
      - the bandwidth at ss, 1.14 V, 85 C fell to 7.8 MHz as the switch windows narrowed
+   * - failure_linearity_floor.rst
+     - the linearity runs' product slopes left their regions, at the simulator's floor and under compression

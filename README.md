@@ -163,12 +163,13 @@ make crossed  # records: block runs and the receiver at the crossings of process
 make wake     # records: the wake testbench at every corner from both rails, then the recovery testbench
 make trim CORNER=ss_1v14_m40  # record: the tester's sweep of all eight codes at a corner
 make model    # record: the model's parameters over process, supply, temperature and mismatch, and the population trim
+make linearity  # record: two-tone intercepts, blocker compression, IIP2 in mismatch and harmonic rejection after trim
 make datasheet  # doc/datasheet.rst and its plots from the last sign-off and the records
 ```
 
 `make datasheet` reads the folder of the last `signoff run` (`SIGNOFF`, default `build/signoff/temrix`,
-and `TIA_SIGNOFF`, default `build/signoff/tia`), the five `make trim` records and `records/model.txt`, and
-stops with a message if any of them is missing or garbled. The sign-off's report must have been made
+and `TIA_SIGNOFF`, default `build/signoff/tia`), the five `make trim` records, `records/model.txt` and
+the other records, and stops with a message if any of them is missing or garbled. The sign-off's report must have been made
 from the files in the worktree.
 
 `make typ` netlists the schematics, draws the tia and runs the rx testbench at the typical corner
