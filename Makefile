@@ -193,27 +193,30 @@ attribution: tools netlist core
 
 # two-tone intercepts and blocker compression at the three corners, IIP2 in mismatch samples and harmonic
 # rejection at the typical corner, each after trim. The eight IIP2 samples run first on every core, then
-# the other runs one to a core, longest first; a failed run leaves no record.
+# the other runs one to a core, longest first; a failed run leaves no record. IIP2_RUNS=no takes the IIP2
+# samples already in build/signoff/linearity/iip2.
 LINEARITY_CORNERS = tt_1v20_27 ss_1v14_m40 ff_1v26_85
-LINEARITY_RUNS = $(foreach bench,compression inband oob,$(foreach corner,$(LINEARITY_CORNERS),linearity_$(bench) $(corner))) \
-  linearity_harmonics tt_1v20_27
+LINEARITY_RUNS = $(foreach bench,inband compression,$(foreach corner,$(LINEARITY_CORNERS),linearity_$(bench) $(corner))) \
+  linearity_harmonics tt_1v20_27 $(foreach corner,$(LINEARITY_CORNERS),linearity_oob $(corner))
+LINEARITY_FOLDERS = build/signoff/linearity/iip2/spec/linearity_iip2 \
+  $(shell echo $(LINEARITY_RUNS) | xargs -n 2 | awk '{print "build/signoff/linearity/" $$1 "_" $$2 "/spec/" $$1}')
 LINEARITY_SAMPLES = 8
 LINEARITY_JOBS ?= 8
+IIP2_RUNS ?= yes
 
 linearity: tools netlist core
 	@mkdir -p records build/linearity
-	rm -rf build/signoff/linearity
+	$(if $(filter no,$(IIP2_RUNS)),@echo "the IIP2 samples are taken from build/signoff/linearity/iip2",\
 	signoff sim $(CONFIG) linearity_iip2 --corner tt_1v20_27 --samples $(LINEARITY_SAMPLES) -j $(LINEARITY_JOBS) \
-	  --out build/signoff/linearity/iip2 2>&1 | tee build/linearity/iip2.txt
+	  --out build/signoff/linearity/iip2 2>&1 | tee build/linearity/iip2.txt)
 	echo $(LINEARITY_RUNS) | xargs -n 2 -P $(LINEARITY_JOBS) bash -c 'signoff sim $(CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
 	  --out build/signoff/linearity/$$0_$$1 >build/linearity/$$0_$$1.txt 2>&1'
 	{ echo "# written by make linearity at $$(git rev-parse --short HEAD), $(RECORD_VIEWS)"; \
 	  cat build/linearity/iip2.txt; \
 	  for run in $$(echo $(LINEARITY_RUNS) | xargs -n 2 | tr ' ' '_'); do cat build/linearity/$$run.txt; done; \
 	  echo; echo "Each figure from its run's own output:"; echo; \
-	  $(PYTHON) -m benches.records linearity build/signoff/linearity/*/spec/linearity_*; \
-	  for folder in build/signoff/linearity/*/spec/linearity_*; do \
-	    $(PYTHON) -m benches.records log $$(basename $$folder) $$folder; done; \
+	  $(PYTHON) -m benches.records linearity $(LINEARITY_FOLDERS); \
+	  for folder in $(LINEARITY_FOLDERS); do $(PYTHON) -m benches.records log $$(basename $$folder) $$folder; done; \
 	} >build/linearity.txt
 	mv build/linearity.txt records/linearity.txt
 
