@@ -25,6 +25,9 @@ runs quoted here are ``signoff sim`` runs of the linearity testbenches at tt_1v2
 ff_1v26_85 with the powers set by their low and high parameters, on the tia's merged extraction and
 the other cells' schematics.
 
+With reltol=1e-4 the in-band runs between -42.5 and -32.5 dBm held their slopes at all three corners
+(2.92 to 3.24, revision 77df43a).
+
 The first ``make linearity`` (revision 77df43a, the tia's merged extraction and the other cells'
 schematics) stopped after its IIP2 step, because four of the eight mismatch samples at tt_1v20_27 gave
 slopes outside 2 +- 0.3 between -20 and -10 dBm per tone (1.25, 1.48, 1.67 and 3.04). The tones' own

@@ -319,6 +319,56 @@ the change from the previous circuit was not separated.
 | image rejection (dB) | 56.4 | 64.9 | 50.5 | 44.3 | 39.4 |
 | conversion gain at code 3 (dB) | 25.85 | 25.91 | 25.93 | 25.93 | 25.93 |
 
+## Linearity
+
+The linearity testbench (`benches/linearity.py`) drives the whole receiver after trim, at the model's
+code for the corner, with the LO at 868 MHz and every tone from the 50 ohm port source through the
+board network, and reads the differential I output. Each run is one transient. A -60 dBm reference
+tone at each product's output frequency comes first, then the stimulus at each power, and every window
+follows 150 ns of settling (100 ns for the first). Every tone and product lies on the grid of its
+window, so one fit resolves all of them.
+
+| case | tones above the LO | product | window | powers per tone | where |
+|---|---|---|---|---|---|
+| out-of-band IIP3 | +50 and +95 MHz | 2 f1 - f2 at +5 MHz | 200 ns | -30 and -20 dBm | three corners |
+| in-band IIP3 | +5 and +7.5 MHz | 2 f1 - f2 at +2.5 MHz, 2 f2 - f1 at +10 MHz | 400 ns | -42.5 and -32.5 dBm | three corners |
+| IIP2 | +50 and +55 MHz | f2 - f1 at +5 MHz | 200 ns | -20 and -10 dBm | eight mismatch samples at tt_1v20_27 |
+| blocker compression | -60 dBm tone at +5 MHz, blocker at +55 MHz | gain of the tone against the source EMF | 200 ns a step | -20, -15, -12.5, -10, -7.5 and -5 dBm | three corners |
+| harmonic rejection | 3 f_LO - 5 MHz, then 5 f_LO + 5 MHz | the tone folded to +5 MHz, against the wanted tone | 200 ns | -60 dBm | tt_1v20_27 |
+
+A product is referred to the available source power through the reference tone's gain at the same
+frequency. The intercept is where a line of the product's own slope (3, or 2 for IIP2), fitted to both
+powers, meets the line of slope 1, and the measured slope between the powers is printed beside it. A
+slope more than 0.3 from its order fails the run. The compression point is interpolated between the
+blocker steps where the tone's gain has first dropped by 1 dB. The two-tone and harmonic rejection runs
+set reltol=1e-4 in their decks, since the configured 1e-3 leaves a floor about 51 dB under the
+reference tone (`doc/failure_linearity_floor.rst`).
+
+`make linearity` runs the IIP2 samples first on every core and then the other runs one to a core, and
+writes `records/linearity.txt` only when every run has passed. Its first run, at revision 77df43a,
+stopped after the IIP2 samples, because four of the eight gave slopes outside 2 +- 0.3 between -20 and
+-10 dBm per tone, where the tones compress the path by about 1 dB. Three of five of the same seeds did
+the same between -30 and -20 dBm, where the products near the floor that reltol=1e-4 leaves. The record,
+the datasheet's linearity section and linearity rows in the results table stand in `signoff/pending`
+until IIP2 is measured on a lower floor. The IIP2 samples took about 65 minutes on the eight cores of the host that
+ran them, and each in-band run about 95 minutes with nine runs sharing those cores.
+
+The runs so far give the figures below, each from the schematic of every cell but the tia, which is
+its merged extraction. They are `signoff sim` runs of the linearity testbenches, outside any record.
+
+| figure | tt_1v20_27 | ss_1v14_m40 | ff_1v26_85 | run |
+|---|---|---|---|---|
+| in-band IIP3, 2 f1 - f2 and 2 f2 - f1 (dBm) | -6.8, -7.9 | -9.2, -10.2 | -8.6, -9.4 | revision 77df43a, reltol=1e-4, slopes 2.92 to 3.24 |
+| out-of-band IIP3 (dBm) | +12.0 | +12.0 | | before 77df43a, reltol=1e-3, -25 and -15 dBm, slopes 2.91 and 2.86 |
+| blocker 1-dB compression at +55 MHz (dBm) | | | -9.2 | revision 77df43a |
+| third and fifth harmonic rejection (dB) | 18.0, 32.3 | | | before 77df43a, reltol=1e-3 |
+| IIP2 of the samples whose slope held (dBm) | 55.4 to 61.3 | | | four of eight samples, `make linearity` at 77df43a |
+
+At ff_1v26_85 the out-of-band slope between -25 and -15 dBm was 2.60, outside its region, and the
+run at -30 and -20 dBm with reltol=1e-4 had not finished when this was written. The harmonic
+rejection includes the board network's response at 2.6 and 4.3 GHz. An ideal four-phase
+mixer with 25% windows gives 9.5 and 14.0 dB.
+
 ## Trim
 
 A production tester trims each part once, at 1.2 V and 27 C. With the LO at 868 MHz and a -60 dBm
