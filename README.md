@@ -365,8 +365,8 @@ its merged extraction. They are `signoff sim` runs of the linearity testbenches,
 | IIP2 of the samples whose slope held (dBm) | 55.4 to 61.3 | | | four of eight samples, `make linearity` at 77df43a |
 
 At ff_1v26_85 the out-of-band slope between -25 and -15 dBm was 2.60, outside its region, and the
-run at -30 and -20 dBm with reltol=1e-4 had not finished when this was written. The harmonic
-rejection includes the board network's response at 2.6 and 4.3 GHz. An ideal four-phase
+run at -30 and -20 dBm with reltol=1e-4 (revision 77df43a) gave 2.46, with the product at -106.4 and
+-81.7 dBm, so the record would also stop there at these powers. The harmonic rejection includes the board network's response at 2.6 and 4.3 GHz. An ideal four-phase
 mixer with 25% windows gives 9.5 and 14.0 dB.
 
 ## Trim
