@@ -48,6 +48,5 @@ at a cost still to be measured) before the record can be written.
 
 The out-of-band run at ff_1v26_85 with reltol=1e-4 between -30 and -20 dBm (revision 77df43a) gave a
 slope of 2.46, with the product at -106.4 and -81.7 dBm and the tones' own output rising 9.9 dB, so
-the receiver was not compressing. Together with 2.60 between -25 and -15 dBm at reltol=1e-3, the
-product at that corner does not follow a slope of 3 anywhere from -30 to -15 dBm, and its out-of-band
-IIP3 has no pair of powers yet.
+the receiver was not compressing. With 2.60 between -25 and -15 dBm at reltol=1e-3, neither pair tried
+at that corner held the region, and its out-of-band IIP3 has no pair of powers yet.
