@@ -45,7 +45,7 @@ def powers(case):
 
 def transient(code, tones_at, stop, name, max_step=20e-12, precise=True):
     """One receiver transient of the I output; precise tightens reltol to 1e-4, because the products lie
-    50 dB or more under the reference tone, where the configured 1e-3 leaves a floor about 52 dB down."""
+    50 dB or more under the reference tone, where the configured 1e-3 leaves a floor about 51 dB down."""
     deck = receiver.deck(F_LO, code, tones_at, stop, name, SAVED, max_step=max_step)
     simulate.run(deck + ("\n.options reltol=1e-4" if precise else ""), name, MINUTES)
     t, wave = waves.read_wrdata(simulate.corner()["dir"] / f"{name}.txt", SAVED)
@@ -69,10 +69,9 @@ def two_tone(case, code):
     for name, (offset, order) in settings["products"].items():
         found = intercept.two_tone_intercept(t, output, (FIRST_SETTLE, first), REFERENCE_DBM, windows,
                                              offset, fitted, order)
-        reference = tones.fit(t, output, fitted, (FIRST_SETTLE, first))[offset]
         figures |= {f"{name}_intercept_dbm": found["intercept_dbm"], f"{name}_slope": found["slope"],
                     f"{name}_at_low_dbm": found["referred_dbm"][low], f"{name}_at_high_dbm": found["referred_dbm"][high],
-                    f"{name}_gain_db": rf.gain_db(reference, receiver.emf_amplitude(REFERENCE_DBM))}
+                    f"{name}_gain_db": rf.gain_db(found["reference"], receiver.emf_amplitude(REFERENCE_DBM))}
     return figures
 
 

@@ -74,7 +74,7 @@ def two_tone_intercept(t, v, reference_window, reference_dbm, windows, product, 
         powers.append(finite_scalar(power, "tone power"))
         levels.append(referred_dbm(fit(t, v, fitted, window)[product], reference, reference_dbm))
     intercept, slope = intercept_dbm(powers, levels, order)
-    return {"intercept_dbm": intercept, "slope": slope,
+    return {"intercept_dbm": intercept, "slope": slope, "reference": reference,
             "referred_dbm": dict(zip(powers, levels))}
 
 
